@@ -1,0 +1,24 @@
+* Fixed load lines of every OTA: a replica half slice, and the trim switches
+
+.subckt loadbias vdd vss tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8
+* replica, four slice sides: tail on tn0 into a cascoded diode load; its tail
+* sits at 0.6 V against 0.36 V in the OTAs, and the cmfb share takes up the few percent
+xtail lp0 tn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcasc lp0 vcp mid vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xload mid lp0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* trim switches
+xsw1 vdd vss trim0 lp0 lp1 loadswitch
+xsw2 vdd vss trim1 lp0 lp2 loadswitch
+xsw4 vdd vss trim2 lp0 lp4 loadswitch
+xsw8 vdd vss trim3 lp0 lp8 loadswitch
+.ends loadbias
+
+* One load line: follows the master when on, pulled to vdd (loads off) when off
+.subckt loadswitch vdd vss on master line
+xinvp onb on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn onb on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpassn line on master vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpassp line onb master vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpull line on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends loadswitch

@@ -1,0 +1,1 @@
+"""Design tools of panflf, the fifth-order elliptic gm-C filter on SKY130."""

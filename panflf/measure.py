@@ -1,0 +1,106 @@
+"""Measurements on ngspice output used by the panflf benches."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+SAMPLES_PER_PERIOD = 64
+
+
+def thd_db(time, signal, f0, harmonics=5):
+    """THD in dB over the last whole number of periods of f0 in the record."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise ValueError("time and signal must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ValueError("the record holds NaN or infinite values")
+    if time.size < 2 or np.any(np.diff(time) <= 0.0):
+        raise ValueError("time must hold two or more strictly increasing samples")
+    if f0 <= 0.0:
+        raise ValueError("f0 must be positive")
+    if harmonics < 2:
+        raise ValueError("harmonics must be 2 or more")
+
+    periods = math.floor((time[-1] - time[0]) * f0 * (1.0 + 1e-9))
+    if periods < 2:
+        raise ValueError(f"the record holds {(time[-1] - time[0]) * f0:.2f} periods, at least 2 are needed")
+
+    # Uniform resampling
+    samples_per_period = max(SAMPLES_PER_PERIOD, 4 * harmonics)
+    count = periods * samples_per_period
+    start = time[-1] - periods / f0
+    uniform = start + np.arange(count) * (periods / f0) / count
+    spline = CubicSpline(time, signal)
+    window = spline(uniform)
+    window -= window.mean()
+
+    # Harmonic bins
+    spectrum = np.abs(np.fft.rfft(window))
+    fundamental = spectrum[periods]
+    if fundamental == 0.0:
+        raise ValueError("no signal at f0")
+    distortion = spectrum[[order * periods for order in range(2, harmonics + 1)]]
+    return float(20.0 * np.log10(np.sqrt(np.sum(distortion**2)) / fundamental))
+
+
+def read_wrdata(path):
+    """Scale and value columns of an ngspice wrdata file.
+
+    Returns the first column and a two-dimensional array with one column per
+    written vector (the odd columns of the file).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no wrdata file at {path}")
+
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+        if len(row) < 2 or len(row) % 2:
+            raise ValueError(f"{path}:{number}: expected pairs of columns, found {len(row)}")
+        if rows and len(row) != len(rows[0]):
+            raise ValueError(f"{path}:{number}: {len(row)} columns where earlier lines have {len(rows[0])}")
+        rows.append(row)
+    if not rows:
+        raise ValueError(f"{path} holds no data")
+
+    table = np.array(rows)
+    return table[:, 0], table[:, 1::2]
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m panflf.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+    thd = commands.add_parser("thd", help="THD of the first vector in a wrdata file")
+    thd.add_argument("file", type=Path)
+    thd.add_argument("f0", type=float)
+    thd.add_argument("--start", type=float, default=None, help="ignore samples before this time (s)")
+    thd.add_argument("--harmonics", type=int, default=5)
+    options = parser.parse_args(arguments)
+
+    try:
+        time, values = read_wrdata(options.file)
+        signal = values[:, 0]
+        if options.start is not None:
+            kept = time >= options.start
+            time, signal = time[kept], signal[kept]
+        result = thd_db(time, signal, options.f0, options.harmonics)
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"thd_db = {result:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,117 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from panflf import measure
+
+CASES = Path(__file__).parent / "cases"
+F0 = 2e6
+
+
+def uneven_time(periods, points_per_period=200, seed=1):
+    """Time points with the uneven steps of an ngspice transient."""
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.5, 1.5, int(periods * points_per_period))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time * periods / (F0 * time[-1])
+
+
+def tone(time, amplitudes, phases=None):
+    phases = phases or [0.0] * len(amplitudes)
+    return sum(
+        amplitude * np.sin(2 * np.pi * order * F0 * time + phase)
+        for order, (amplitude, phase) in enumerate(zip(amplitudes, phases), start=1)
+    )
+
+
+# THD
+
+def test_pure_sine():
+    time = uneven_time(5)
+    assert measure.thd_db(time, 0.2 * np.sin(2 * np.pi * F0 * time) + 0.9, F0) < -100
+
+
+def test_third_harmonic():
+    time = uneven_time(5)
+    assert measure.thd_db(time, tone(time, [1.0, 0.0, 0.02]), F0) == pytest.approx(-33.98, abs=0.1)
+
+
+def test_second_and_third_harmonic():
+    time = uneven_time(5)
+    assert measure.thd_db(time, tone(time, [1.0, 0.01, 0.01]), F0) == pytest.approx(-36.99, abs=0.1)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.7, 1.9, np.pi])
+def test_harmonic_phase_does_not_matter(phase):
+    time = uneven_time(4)
+    signal = tone(time, [1.0, 0.0, 0.02], [0.3, 0.0, phase])
+    assert measure.thd_db(time, signal, F0) == pytest.approx(-33.98, abs=0.1)
+
+
+def test_partial_periods_are_dropped():
+    time = uneven_time(3.4)
+    assert measure.thd_db(time, tone(time, [1.0, 0.0, 0.02]), F0) == pytest.approx(-33.98, abs=0.1)
+
+
+def test_short_record_raises():
+    time = uneven_time(1.5)
+    with pytest.raises(ValueError, match="periods"):
+        measure.thd_db(time, tone(time, [1.0]), F0)
+
+
+def test_decreasing_time_raises():
+    time = uneven_time(3)
+    with pytest.raises(ValueError):
+        measure.thd_db(time[::-1], tone(time, [1.0]), F0)
+
+
+def test_nan_raises():
+    time = uneven_time(3)
+    signal = tone(time, [1.0])
+    signal[10] = np.nan
+    with pytest.raises(ValueError):
+        measure.thd_db(time, signal, F0)
+
+
+# wrdata files
+
+def test_read_two_vectors():
+    time, values = measure.read_wrdata(CASES / "wrdata_two_vectors.txt")
+    assert time == pytest.approx([0.0, 1e-9, 2e-9])
+    assert values[:, 0] == pytest.approx([0.1, 0.2, 0.3])
+    assert values[:, 1] == pytest.approx([-0.1, -0.2, -0.3])
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_empty_file_raises():
+    with pytest.raises(ValueError, match="no data"):
+        measure.read_wrdata(CASES / "wrdata_empty.txt")
+
+
+def test_garbled_line_raises():
+    with pytest.raises(ValueError, match=":3:"):
+        measure.read_wrdata(CASES / "wrdata_garbled.txt")
+
+
+# Command line
+
+def test_command_prints_thd(tmp_path, capsys):
+    time = uneven_time(6)
+    signal = tone(time, [0.2, 0.0, 0.004])
+    path = tmp_path / "out.txt"
+    np.savetxt(path, np.column_stack([time, signal]), fmt="%.12e")
+
+    assert measure.main(["thd", str(path), str(F0), "--start", str(1.0 / F0)]) == 0
+    printed = capsys.readouterr().out.strip()
+    assert printed.startswith("thd_db = ")
+    assert float(printed.split("=")[1]) == pytest.approx(-33.98, abs=0.1)
+
+
+def test_command_reports_bad_file(tmp_path, capsys):
+    assert measure.main(["thd", str(tmp_path / "absent.txt"), str(F0)]) == 1
+    assert "error" in capsys.readouterr().err
