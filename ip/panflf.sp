@@ -14,9 +14,9 @@ xloads vdd vss tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
 
 * node 1: input OTA, leader feedback from all five nodes
 xint1 n1p n1n vinp vinn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lc1 integ notas=6
-* the self feedback is 1% short of G, because the node already loses that much
+* the self feedback is 2% short of G, because the node already loses that much
 * through its six OTA outputs and the attenuator
-xfb1 n1p n1n n1n n1p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota scale=0.99
+xfb1 n1p n1n n1n n1p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota scale=0.98
 xfb2 n1p n1n n2n n2p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota
 xfb3 n1p n1n n3n n3p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota
 xfb4 n1p n1n n4n n4p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota

@@ -48,6 +48,51 @@ def thd_db(time, signal, f0, harmonics=5):
     return float(20.0 * np.log10(np.sqrt(np.sum(distortion**2)) / fundamental))
 
 
+def tone_amplitude(time, signal, frequency, start=None):
+    """Peak amplitude of the sine at frequency, over the last whole number of its periods after start."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if start is not None:
+        kept = time >= start
+        time, signal = time[kept], signal[kept]
+    if time.size < 2 or np.any(np.diff(time) <= 0.0):
+        raise ValueError("time must hold two or more strictly increasing samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ValueError("the record holds NaN or infinite values")
+    periods = math.floor((time[-1] - time[0]) * frequency * (1.0 + 1e-9))
+    if periods < 1:
+        raise ValueError(f"the record holds less than one period of {frequency:g} Hz")
+
+    # Projection on sine and cosine over whole periods
+    count = periods * SAMPLES_PER_PERIOD
+    begin = time[-1] - periods / frequency
+    uniform = begin + np.arange(count) * (periods / frequency) / count
+    window = CubicSpline(time, signal)(uniform)
+    phase = 2 * np.pi * frequency * uniform
+    return float(2.0 * abs(np.mean(window * np.exp(-1j * phase))))
+
+
+def settle_time(time, signals, band, after=0.0):
+    """Time from after until the last sample at which any signal lies outside band of its final value."""
+    time = np.asarray(time, dtype=float)
+    signals = np.atleast_2d(np.asarray(signals, dtype=float))
+    if signals.shape[-1] != time.size:
+        signals = signals.T
+    if time.size < 2 or np.any(np.diff(time) <= 0.0):
+        raise ValueError("time must hold two or more strictly increasing samples")
+    if not np.all(np.isfinite(signals)):
+        raise ValueError("the record holds NaN or infinite values")
+    if time[-1] <= after:
+        raise ValueError("the record ends before the settling starts")
+    outside = np.any(np.abs(signals - signals[:, -1:]) > band, axis=0)
+    if not outside.any():
+        return 0.0
+    last = time[np.nonzero(outside)[0][-1]]
+    if last >= time[-2]:
+        raise ValueError("a signal is still moving at the end of the record")
+    return max(0.0, float(last - after))
+
+
 def read_wrdata(path):
     """Scale and value columns of an ngspice wrdata file.
 
@@ -86,19 +131,35 @@ def main(arguments=None):
     thd.add_argument("f0", type=float)
     thd.add_argument("--start", type=float, default=None, help="ignore samples before this time (s)")
     thd.add_argument("--harmonics", type=int, default=5)
+    tones = commands.add_parser("function", help="1 MHz gain and 30 MHz rejection from input and output vectors")
+    tones.add_argument("file", type=Path)
+    tones.add_argument("--start", type=float, required=True, help="ignore samples before this time (s)")
+    settle = commands.add_parser("settle", help="settling time of every vector in a wrdata file")
+    settle.add_argument("file", type=Path)
+    settle.add_argument("--after", type=float, required=True, help="time the settling is counted from (s)")
+    settle.add_argument("--band", type=float, required=True, help="band around the final value (V)")
     options = parser.parse_args(arguments)
 
     try:
         time, values = read_wrdata(options.file)
-        signal = values[:, 0]
-        if options.start is not None:
-            kept = time >= options.start
-            time, signal = time[kept], signal[kept]
-        result = thd_db(time, signal, options.f0, options.harmonics)
-    except (OSError, ValueError) as error:
+        if options.command == "thd":
+            signal = values[:, 0]
+            if options.start is not None:
+                kept = time >= options.start
+                time, signal = time[kept], signal[kept]
+            print(f"thd_db = {thd_db(time, signal, options.f0, options.harmonics):.3f}")
+        elif options.command == "function":
+            if values.shape[1] != 2:
+                raise ValueError("expected two vectors, the input and the output")
+            low_in, high_in = (tone_amplitude(time, values[:, 0], frequency, options.start) for frequency in (1e6, 30e6))
+            low_out, high_out = (tone_amplitude(time, values[:, 1], frequency, options.start) for frequency in (1e6, 30e6))
+            print(f"gain_1m_db = {20 * math.log10(low_out / low_in):.3f}")
+            print(f"reject_30m_db = {20 * math.log10((low_out / low_in) / (high_out / high_in)):.3f}")
+        else:
+            print(f"settle_us = {1e6 * settle_time(time, values.T, options.band, options.after):.4f}")
+    except (OSError, ValueError, ZeroDivisionError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"thd_db = {result:.3f}")
     return 0
 
 

@@ -115,3 +115,56 @@ def test_command_prints_thd(tmp_path, capsys):
 def test_command_reports_bad_file(tmp_path, capsys):
     assert measure.main(["thd", str(tmp_path / "absent.txt"), str(F0)]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_tone_amplitudes_of_two_tones():
+    time = uneven_time(4, points_per_period=2000) / 2.0
+    signal = 0.3 * np.sin(2 * np.pi * 1e6 * time + 0.4) + 0.1 * np.sin(2 * np.pi * 30e6 * time) + 0.05
+    assert measure.tone_amplitude(time, signal, 1e6) == pytest.approx(0.3, rel=2e-3)
+    assert measure.tone_amplitude(time, signal, 30e6) == pytest.approx(0.1, rel=2e-3)
+
+
+def test_tone_amplitude_needs_a_period():
+    time = np.linspace(0, 0.5e-6, 100)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(time, np.sin(2 * np.pi * 1e6 * time), 1e6)
+
+
+def test_function_command(tmp_path, capsys):
+    time = np.linspace(0, 4e-6, 40001)
+    source = 0.1 * np.sin(2 * np.pi * 1e6 * time) + 0.1 * np.sin(2 * np.pi * 30e6 * time)
+    output = 0.05 * np.sin(2 * np.pi * 1e6 * time) + 0.0005 * np.sin(2 * np.pi * 30e6 * time)
+    path = tmp_path / "function.txt"
+    np.savetxt(path, np.column_stack([time, source, time, output]))
+    assert measure.main(["function", str(path), "--start", "2e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["gain_1m_db"]) == pytest.approx(-6.02, abs=0.02)
+    assert float(printed["reject_30m_db"]) == pytest.approx(40.0, abs=0.05)
+
+
+def test_settle_time_takes_the_latest_signal():
+    time = np.linspace(0, 10e-6, 10001)
+    early = np.where(time < 3e-6, 0.5, 1.0)
+    late = np.where(time < 6e-6, 0.2, 0.7)
+    assert measure.settle_time(time, [early, late], 0.01, after=1e-6) == pytest.approx(5e-6, abs=2e-9)
+    assert measure.settle_time(time, [late, early], 0.01, after=1e-6) == pytest.approx(5e-6, abs=2e-9)
+
+
+def test_settle_time_counts_from_after():
+    time = np.linspace(0, 10e-6, 10001)
+    signal = 1.0 - np.exp(-time / 1e-6)
+    # inside 1% of the final value after ln(100) time constants
+    assert measure.settle_time(time, [signal], 0.01 * (1 - np.exp(-10)), after=0.0) == pytest.approx(4.605e-6, rel=2e-3)
+
+
+def test_settle_time_refuses_a_moving_signal():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(ValueError):
+        measure.settle_time(time, [np.sin(2 * np.pi * 1e6 * time)], 0.01)
+
+
+def test_settle_command_reports_bad_file(tmp_path):
+    assert measure.main(["settle", str(tmp_path / "absent.txt"), "--after", "0", "--band", "0.01"]) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1\n1e-6 oops\n")
+    assert measure.main(["settle", str(garbled), "--after", "0", "--band", "0.01"]) == 1

@@ -1,0 +1,90 @@
+* panflf cmfb: common-mode loop gain broken at the share line, nodes 1, 2 and the output
+.param vdd=1.8
+.include ../ip/ota.sp
+.include ../ip/ota_a3.sp
+.include ../ip/negr.sp
+.include ../ip/cmfb.sp
+.include ../ip/atten.sp
+.include ../ip/loadbias.sp
+.include ../ip/bias.sp
+
+vsupply vdd 0 {vdd}
+vrefsrc vrefs 0 1.0
+rref vrefs vref 1k
+vcmsrc cm 0 1.0
+vtrim0 trim0 0 {vdd}
+vtrim1 trim1 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim3 trim3 0 0
+xbias vdd 0 vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng bias
+xloads vdd 0 tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
+
+* node 2: its OTA, negr unit, C2 array, the inputs of the next two OTAs
+xcm2 a2 b2 vref lcx2 vdd 0 tn0 vcp cmfb notas=1
+vbreak2 lcy2 lcx2 dc 0 ac 1
+xota2 a2 b2 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy2 vcp ota
+xneg2 a2 b2 vng 0 negr
+xcf2p a2 b2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcf2n b2 a2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xcg2p a2 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg2n b2 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xnext2 h2p h2n a2 b2 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lch vcp ota
+xfeed2 h2p h2n b2 a2 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lch vcp ota
+vh2p h2p 0 1.0
+vh2n h2n 0 1.0
+vlch lch 0 0.7
+
+* node 1: six OTA outputs (the self feedback diode-connected), six negr units, attenuator
+xcm1 a1 b1 vref lcx1 vdd 0 tn0 vcp cmfb notas=6
+vbreak1 lcy1 lcx1 dc 0 ac 1
+xin1 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp ota
+xfb1 a1 b1 b1 a1 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp ota scale=0.98
+xfb2 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp ota
+xfb3 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp ota
+xfb4 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp ota
+xfb5 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp ota
+xneg1a a1 b1 vng 0 negr
+xneg1b a1 b1 vng 0 negr
+xneg1c a1 b1 vng 0 negr
+xneg1d a1 b1 vng 0 negr
+xneg1e a1 b1 vng 0 negr
+xneg1f a1 b1 vng 0 negr
+xcf1p a1 b1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcf1n b1 a1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcg1p a1 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg1n b1 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xatten a1 b1 att1 att2 0 atten
+xnext1 h1p h1n a1 b1 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lch vcp ota
+xalpha1 h1p h1n att1 att2 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lch vcp ota
+vh1p h1p 0 1.0
+vh1n h1n 0 1.0
+
+* output: load OTA diode-connected, the three weighted OTAs, 1 pF a side
+xcmo ao bo vref lcxo vdd 0 tn0 vcp cmfb notas=3.11
+vbreako lcyo lcxo dc 0 ac 1
+xloado ao bo bo ao vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp ota
+xa1o ao bo cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp ota
+xa3o ao bo cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp ota_a3
+xa5o ao bo cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp ota
+cloadp ao 0 1p
+cloadn bo 0 1p
+
+.control
+ac dec 40 1e3 1e9
+set least = 180
+foreach node 1 2 o
+  let loop = -v(lcx$node)/v(lcy$node)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  meas ac unity_$node when loop_db=0 fall=1
+  meas ac dc_gain_db_$node find loop_db at=1e3
+  let at_unity = unity_$node
+  meas ac phase_$node find loop_deg at=$&at_unity
+  let margin = 180 + phase_$node
+  echo "pm_deg_$node = $&margin"
+  if margin < $least
+    set least = "$&margin"
+  end
+end
+echo "pm_deg = $least"
+.endc

@@ -1,0 +1,23 @@
+* panflf startup: 1 us supply ramp, then the bias and every common-mode level settle
+.param vdd=1.8
+.include ../ip/panflf.sp
+.include rig.inc
+
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vinp sp cm dc 0
+vinn sn cm dc 0
+
+.control
+save xdut.tn0 xdut.vcp xdut.lp0 xdut.n1p xdut.n1n xdut.n2p xdut.n2n xdut.n3p xdut.n3n xdut.n4p xdut.n4n xdut.n5p xdut.n5n voutp voutn
+tran 5n 14u
+let bias = v(xdut.tn0)
+let cascode = v(xdut.vcp)
+let load = v(xdut.lp0)
+let cm1 = (v(xdut.n1p) + v(xdut.n1n))/2
+let cm2 = (v(xdut.n2p) + v(xdut.n2n))/2
+let cm3 = (v(xdut.n3p) + v(xdut.n3n))/2
+let cm4 = (v(xdut.n4p) + v(xdut.n4n))/2
+let cm5 = (v(xdut.n5p) + v(xdut.n5n))/2
+let cmout = (v(voutp) + v(voutn))/2
+wrdata startup.txt bias cascode load cm1 cm2 cm3 cm4 cm5 cmout
+.endc
