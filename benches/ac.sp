@@ -23,5 +23,5 @@ let ripple_db = pass_max - pass_min
 let stopband_db = g1m - stop_max
 let fc_mhz = fc/1e6
 print ripple_db stopband_db fc_mhz
-wrdata response vdb(out)
+wrdata response.txt vdb(out)
 .endc

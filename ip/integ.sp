@@ -8,10 +8,17 @@ xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc vcp ot
 xnegr outp outn vng vss negr
 xcmfb outp outn vref lc vdd vss tn0 vcp cmfb notas={notas}
 
+* soft differential clamp: after an overload near cutoff the OTAs compress enough
+* to pull the poles onto the imaginary axis, so the swing is held below that
+* Each device sits in its own p-well over deep n-well with the body on its source,
+* so the knee is the bare LVT threshold, about 0.4 V differential.
+xclampp outp outp outn outn sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xclampn outn outn outp outp sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * C2 array: two floating halves in antiparallel, so both outputs see the same
 * bottom plate, and a grounded part that sets the common-mode loop's dominant pole
-xcfloatp outp outn sky130_fd_pr__cap_mim_m3_1 w=24.008 l=24.008
-xcfloatn outn outp sky130_fd_pr__cap_mim_m3_1 w=24.008 l=24.008
+xcfloatp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.935 l=23.935
+xcfloatn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.935 l=23.935
 xcgroundp outp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcgroundn outn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends integ

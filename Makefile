@@ -1,0 +1,29 @@
+# panflf: fifth-order elliptic gm-C anti-alias filter on SKY130
+
+CONFIG := signoff/panflf.toml
+RUNS := build/signoff/panflf.sim.ac/spec/ac/tt
+
+.PHONY: response test pytest signoff prototype gmid crossings clean
+
+# main job: the whole filter at typical, and its response plot
+response:
+	signoff sim $(CONFIG) ac --corner tt
+	python3 -m panflf.plot $(RUNS)/response.txt doc/response.png
+
+# the test command of CI
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+prototype:
+	python3 -m panflf.prototype
+
+gmid:
+	python3 -m panflf.gmid --out build/gmid
+
+clean:
+	rm -rf build

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who saw only the
+specification and the plan and tried to break it with worked cases. Each finding
+below gives the failing case, how bad it was, what the design does about it, and
+the bench or run that now covers it. Where that bench does not exist yet, the row
+says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Trimming G with the current through a fixed degeneration resistor moved the
+       degeneration factor with the code (1.6 to 3.0). At ff_cold the tail fell
+       below the signal peak and THD reached about -25 dB; at ss_hot tails and
+       loads left saturation.
+     - blocks THD, threatens ripple
+     - Each OTA is five groups of 17, 1, 2, 4 and 8 unit slices. The trim switches
+       whole groups through their tail and load lines, so density, overdrive and
+       degeneration do not move with the code. The weighted OTAs follow the trim.
+     - ``thd`` at every corner at the best code. The operating-point table at
+       codes 0, 7 and 15 is not written yet (pending).
+   * - 2
+     - A 15 uA negr gave 2.5 to 25 times the node conductance, a right-half-plane
+       pole on every node; an open-loop bias small enough drifts 1.3 to 1.8 times
+       over temperature.
+     - blocks ripple and the negr row
+     - Negr current tracks the trim and sits near 0.85 of the output conductance
+       at typical. The measured native gain of a 1 um LVT pair is about 95, not
+       250, so the window is narrower than planned (see the notes).
+     - ``negr`` prints the ratio on nodes 1 and 2 and the node-2 offset at every
+       corner. A latch transient at ss_cold is not written yet.
+   * - 3
+     - Loss phase is 1/(A tau), so a gain of 300 costs node 2 5.8 mrad; the
+       plan's allowances added to 1.0 to 1.55 dB.
+     - blocks ripple
+     - Budget held on the signed net phase of each integrator. Capacitors are
+       calibrated from the extracted effective tau of each node, the node-1 self
+       feedback is trimmed 2% short of G, and the OTA is neutralized.
+     - ``ac`` at every corner; ``python3 -m panflf.integrators`` on an AC run
+       gives each node's tau and net phase.
+   * - 4
+     - The parasitic budget counted one port per node; node 1 has eleven.
+     - blocks ripple at trimmed corners
+     - Each node's drawn capacitor is its target less its measured parasitic, so
+       the five taus agree within 0.02% at typical. Matching kind by kind needs
+       the drawn cell (pending).
+     - ``ac`` at each corner's best code.
+   * - 5
+     - The node-1 common-mode loop drove twelve load gates through 1 MOhm sense
+       resistors; phase margin +17 to -24 deg.
+     - blocks cmfb stability
+     - Followers drive bypassed sense resistors, the loop steers a separate
+       share of the load current (4.8 slices of the base group), and the fixed
+       loads come from a replica line.
+     - ``cmfb`` loop-break AC on nodes 1, 2 and the output at every corner. The
+       common-mode step transient is not written yet.
+   * - 6
+     - Series test-mode switches at integrator 4 cannot conduct at ss_cold and
+       1.7 V; at 100 um they lag 27 mrad.
+     - blocks ripple at ss_cold
+     - Integrator 4 has a second input OTA cross-wired from node 5; the test pin
+       steers lines only.
+     - ``ac`` at ss_cold; ``testmode``.
+   * - 7
+     - The test oscillator had no defined start and no amplitude limit.
+     - misses the test-mode row
+     - A kick at test entry and a boost pair that saturates first.
+     - ``testmode`` (stretch row) at every corner.
+   * - 8
+     - G = 300 uS from 200 uA at degeneration 2 gave about -36 dB at typical.
+     - blocks THD
+     - Slices at about 4.8 uA a side with a degeneration factor near 2.5.
+     - ``thd`` at every corner; ``power``.
+   * - 9
+     - An input common mode of 0.9 V starves the input pair's tails at ss_cold.
+     - degrades margin
+     - Input common mode 1.0 V within 50 mV; tails sized with 0.12 V vdsat.
+     - Not covered yet: a 0.95 V common-mode run at ss_cold is pending.
+   * - 10
+     - Benches at the nominal code never see the trimmed extremes.
+     - hides faults
+     - Every filter-row bench searches its corner's best code and prints it.
+     - ``ac``, ``noise``, ``thd``, ``psrr``, ``trim``.
+   * - 11
+     - The lock seemed to have no home for the drawn cell and the counter's flow.
+     - none
+     - Not adopted. The drawn cell gets a configuration of kind analog when it
+       lands; the counter's bench and flow are command benches.
+     - Pending until the cell and the counter exist.
+   * - 12
+     - A gain-setting loop is ruled by its replica offset; the G loop's replica
+       has the same fault at about 4% of G.
+     - blocks supply rejection and ripple under mismatch
+     - No gain loop. The G loop's replica is eight slices at about 150 mV.
+     - ``psrr`` over 20 mismatch samples; ``bias``.
+   * - 13
+     - Sense resistors on the integrator nodes act as distributed lines at 10 MHz.
+     - blocks ripple on silicon
+     - Source followers isolate every sense resistor from the node.
+     - ``cmfb`` with the followers in place.
+   * - 14
+     - Test mode steered only the tails; node 4's loads and negr stayed on.
+     - blocks every filter row
+     - Each node-4 OTA's tail and load lines and its negr line are switched
+       together. The inactive OTA's common-mode share stays on its node's line,
+       which is harmless because both shares are steered by one loop.
+     - ``function`` and ``testmode``.
+   * - 15
+     - Dummy ports matched total capacitance but not its kind.
+     - degrades ripple at ff_cold
+     - Not done in the schematic; kind-by-kind matching belongs to the drawn cell.
+     - Pending with the layout.
+   * - 16
+     - At 0.2 V on node 4 the OTAs compress 2.4% and the test count errs 2.3%.
+     - misses the test-mode row
+     - The boost pair holds node 4 near 70 mV peak.
+     - ``testmode`` prints the node-4 amplitude.
+
+A second review of the plan added one case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 17
+     - A full-scale burst at cutoff drives node 2 towards 15.9 times the input;
+       if compression lowers the node-2 feedback gain by 6.4%, poles reach the
+       imaginary axis and the filter could keep oscillating with no input.
+     - could block every row after an overload
+     - See the overload note for the run and its outcome.
+     - ``overload`` (own row of the project).
