@@ -11,7 +11,6 @@ vinn sn cm dc 0 ac -0.5
 
 .control
 noise v(voutp,voutn) vinp dec 20 1e4 1e7
-setplot noise2
 let vn_uvrms = onoise_total*1e6
 print vn_uvrms
 .endc

@@ -17,7 +17,7 @@ xtailn sn tn vss vss sky130_fd_pr__nfet_01v8 w={max(4*slices,0.42)} l={2*max(4*s
 
 * fixed loads, cascoded so the pair sets the output conductance; loadshare below 1
 * leaves the rest of the group's current to the common-mode share. LVT cascodes
-* leave the loads 0.5 V of VSD with vcp near 0.5 V
+* keep the loads above vdsat with vcp near 0.85 V from the bias
 xloadp cp lp vdd vdd sky130_fd_pr__pfet_01v8 w={max(3*slices*loadshare,0.42)} l={0.5*max(3*slices*loadshare,0.42)/(3*slices*loadshare)} ad={0.29*(max(3*slices*loadshare,0.42))} as={0.29*(max(3*slices*loadshare,0.42))} pd={2*(max(3*slices*loadshare,0.42))+0.58} ps={2*(max(3*slices*loadshare,0.42))+0.58}
 xloadn cn lp vdd vdd sky130_fd_pr__pfet_01v8 w={max(3*slices*loadshare,0.42)} l={0.5*max(3*slices*loadshare,0.42)/(3*slices*loadshare)} ad={0.29*(max(3*slices*loadshare,0.42))} as={0.29*(max(3*slices*loadshare,0.42))} pd={2*(max(3*slices*loadshare,0.42))+0.58} ps={2*(max(3*slices*loadshare,0.42))+0.58}
 xcascp outn vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w={max(3*slices,0.42)} l={0.5*max(3*slices,0.42)/(3*slices)} ad={0.29*(max(3*slices,0.42))} as={0.29*(max(3*slices,0.42))} pd={2*(max(3*slices,0.42))+0.58} ps={2*(max(3*slices,0.42))+0.58}

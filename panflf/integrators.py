@@ -6,30 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import read_columns
 from .prototype import specified_prototype
 
 
 def read_complex_wrdata(path, vectors):
     """Frequency and complex vectors of an ngspice wrdata file of an AC run (frequency, real, imaginary per vector)."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"no wrdata file at {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: cannot read '{line.strip()}'") from None
-        if len(row) != 3 * vectors:
-            raise ValueError(f"{path}:{number}: expected {3 * vectors} columns, found {len(row)}")
-        rows.append(row)
-    if not rows:
-        raise ValueError(f"{path} holds no data")
-    table = np.array(rows)
-    frequency = table[:, 0]
-    return frequency, [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(vectors)]
+    table = read_columns(path, lambda width: width == 3 * vectors, f"{3 * vectors} columns")
+    return table[:, 0], [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(vectors)]
 
 
 def effective_taus(frequency, source, nodes, cutoff):

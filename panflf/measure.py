@@ -93,12 +93,8 @@ def settle_time(time, signals, band, after=0.0):
     return max(0.0, float(last - after))
 
 
-def read_wrdata(path):
-    """Scale and value columns of an ngspice wrdata file.
-
-    Returns the first column and a two-dimensional array with one column per
-    written vector (the odd columns of the file).
-    """
+def read_columns(path, width_ok, expected):
+    """Rows of numbers from a text file, each of one width that width_ok accepts."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no wrdata file at {path}")
@@ -111,15 +107,23 @@ def read_wrdata(path):
             row = [float(field) for field in line.split()]
         except ValueError:
             raise ValueError(f"{path}:{number}: cannot read '{line.strip()}'") from None
-        if len(row) < 2 or len(row) % 2:
-            raise ValueError(f"{path}:{number}: expected pairs of columns, found {len(row)}")
+        if not width_ok(len(row)):
+            raise ValueError(f"{path}:{number}: expected {expected}, found {len(row)} columns")
         if rows and len(row) != len(rows[0]):
             raise ValueError(f"{path}:{number}: {len(row)} columns where earlier lines have {len(rows[0])}")
         rows.append(row)
     if not rows:
         raise ValueError(f"{path} holds no data")
+    return np.array(rows)
 
-    table = np.array(rows)
+
+def read_wrdata(path):
+    """Scale and value columns of an ngspice wrdata file.
+
+    Returns the first column and a two-dimensional array with one column per
+    written vector (the odd columns of the file).
+    """
+    table = read_columns(path, lambda width: width >= 2 and width % 2 == 0, "pairs of columns")
     return table[:, 0], table[:, 1::2]
 
 
