@@ -42,7 +42,7 @@ vua ua 0 dc 1.0 ac 0.5
 vub ub 0 dc 1.0 ac -0.5
 
 * the whole node-2 cell, for its gain and its differential offset
-xcell e2 f2 cm cm vdd 0 vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lce integ notas=1
+xcell e2 f2 cm cm vdd 0 vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lce tn0 integ notas=1
 itestc e2 f2 dc 0 ac 1u
 
 .control

@@ -14,7 +14,11 @@ vtrim0 trim0 0 {vdd}
 vtrim1 trim1 0 {vdd}
 vtrim2 trim2 0 {vdd}
 vtrim3 trim3 0 0
-vtest test 0 0
+
+* test pin, through 1 kOhm with a 2 ns edge at tentry when a deck sets testmode
+.param testmode=0 tentry=0.5u
+vtestsrc testsrc 0 pwl(0 0 {tentry} 0 {tentry+2n} {testmode*vdd})
+rtest testsrc test 1k
 
 xdut vinp vinn voutp voutn vdd 0 vref trim0 trim1 trim2 trim3 test osc panflf
 cloadp voutp 0 1p

@@ -1,0 +1,120 @@
+* Test-mode network of node 4: line steering, kick, boost and slicer
+
+* One tail-type line: passed to the active side, the other side held at vss.
+* The pass gates charge about 2.4 pF of tail gates in about 10 ns.
+.subckt testsw_tail line normal tested vdd vss on onb
+xnormaln normal onb line vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnormalp normal on line vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnormaloff normal on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtestn tested on line vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtestp tested onb line vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtestoff tested onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends testsw_tail
+
+* One PMOS gate line: passed to the active side, the other side held at vdd
+.subckt testsw_load line normal tested vdd vss on onb
+xnormaln normal onb line vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnormalp normal on line vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnormaloff normal onb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtestn tested on line vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtestp tested onb line vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtestoff tested on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends testsw_load
+
+.subckt testsw vdd vss test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng v4p v4n v5p v5n
++ ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng
++ ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc
+
+* mode inverters
+xtestbp testb test vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtestbn testb test vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtestip testi testb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtestin testi testb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* line steering
+xtn0 tn0 ntn0 ttn0 vdd vss testi testb testsw_tail
+xtn1 tn1 ntn1 ttn1 vdd vss testi testb testsw_tail
+xtn2 tn2 ntn2 ttn2 vdd vss testi testb testsw_tail
+xtn4 tn4 ntn4 ttn4 vdd vss testi testb testsw_tail
+xtn8 tn8 ntn8 ttn8 vdd vss testi testb testsw_tail
+xvng vng nvng tvng vdd vss testi testb testsw_tail
+xlp0 lp0 nlp0 tlp0 vdd vss testi testb testsw_load
+xlp1 lp1 nlp1 tlp1 vdd vss testi testb testsw_load
+xlp2 lp2 nlp2 tlp2 vdd vss testi testb testsw_load
+xlp4 lp4 nlp4 tlp4 vdd vss testi testb testsw_load
+xlp8 lp8 nlp8 tlp8 vdd vss testi testb testsw_load
+
+* kick delay
+* The 0.42/1 PMOS on tlp0 takes the 0.1 pF delay capacitor to the inverter
+* threshold in about 0.2 us. The kick then lands after the lines and the
+* common-mode loops have settled from the swap.
+xdelayp kdelay tlp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdelayn kdelay testb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelayc kdelay vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xkick1p kickn kdelay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick1n kickn kdelay vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xkick2p kickp kickn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkick2n kickp kickn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* kick capacitors
+* Only the v4p side steps, by about 38 mV differential, most of the settled
+* swing. Both capacitors sit at vss in normal mode, so supply ripple cannot
+* reach node 4 differentially. They add 0.16 pF to the differential
+* capacitance of node 4 in both modes (0.20 pF with the boost and loss
+* devices, 0.22 pF in test mode), which the drawn C4 must give back.
+xkickcp v4p kickp sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xkickcn v4n vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+
+* boost pair, 2 tail units
+* LVT near weak inversion (gm/ID about 23 at 4.8 uA a side), so its tanh is as
+* narrow as a pair gets, and its common source stays near 0.45 V above the tails.
+xboostp v4p v4n bsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xboostn v4n v4p bsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xboostt1 bsrc ttn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboostt2 bsrc ttn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* loss doublet, 4.5 tail units a pair
+* Each pair is diode-connected with a 16:1 width ratio, which offsets its
+* halves by kT/q ln 16. The loss is weak at small swing, so the boost pair
+* grows the oscillation quickly, and it rises steeply near 50 mV, where it
+* takes over. The amplitude then follows kT/q and the current and width
+* ratios only. Each 10% more loss current takes about 12 mV off the swing.
+xlossap v4p v4p lsrca vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xlossan v4n v4n lsrca vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 ad=0.51 as=0.51 pd=4.08 ps=4.08
+xlossat1 lsrca ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xlossat2 lsrca ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xlossbp v4p v4p lsrcb vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 ad=0.51 as=0.51 pd=4.08 ps=4.08
+xlossbn v4n v4n lsrcb vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xlossbt1 lsrcb ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xlossbt2 lsrcb ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* supply for boost and loss, 5.5 load units a side
+* These come on with the test OTA's loads through tlp0, as the tails come on
+* through ttn0, so the node-4 currents stay balanced while the lines switch.
+xsupplyp v4p tlp0 vdd vdd sky130_fd_pr__pfet_01v8 w=16.5 l=0.5 ad=4.79 as=4.79 pd=33.58 ps=33.58
+xsupplyn v4n tlp0 vdd vdd sky130_fd_pr__pfet_01v8 w=16.5 l=0.5 ad=4.79 as=4.79 pd=33.58 ps=33.58
+
+* slicer input stage
+* A small pair keeps node 5 light, and the two stages square node 5 from
+* about 2 mV of swing upward.
+* The LVT mirror keeps the pair's drains clear of its sources at 1.7 V.
+xslicep sa v5p scom vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslicen so v5n scom vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslicet scom ttn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslicemd sa sa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xslicemo so sa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* slicer second stage, matched to the mirror so s2 sits mid-rail at balance
+xslice2p s2 so vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslice2n s2 ttn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* slicer off state
+xsliceoffo so testi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsliceoff2 s2 testb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output buffer
+xout1p s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout1n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout2p osc s3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout2n osc s3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends testsw
