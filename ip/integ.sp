@@ -14,13 +14,13 @@ xcmfb outp outn vref lc vdd vss tcm vcp cmfb notas={notas}
 * to pull the poles onto the imaginary axis, so the swing is held below that
 * Each device sits in its own p-well over deep n-well with the body on its source,
 * so the knee is the bare LVT threshold, about 0.4 V differential.
-xclampp outp outp outn outn sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xclampn outn outn outp outp sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xclampp outp outp outn outn sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xclampn outn outn outp outp sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * C2 array: two floating halves in antiparallel, so both outputs see the same
 * bottom plate, and a grounded part that sets the common-mode loop's dominant pole
-xcfloatp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.934 l=23.934
-xcfloatn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.934 l=23.934
+xcfloatp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.561 l=23.561
+xcfloatn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.561 l=23.561
 xcgroundp outp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcgroundn outn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends integ

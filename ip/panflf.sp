@@ -41,14 +41,14 @@ xc3n n3n n3p sky130_fd_pr__cap_mim_m3_1 w=31.704 l=31.704
 xint4 n4p n4n n3p n3n vdd vss vref ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 vcp nvng lc4 tn0 integ notas=2
 xtest4 n4p n4n n5n n5p vdd vss ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 lc4 vcp ota neutral=0
 xneg4t n4p n4n tvng vss negr
-xc4p n4p n4n sky130_fd_pr__cap_mim_m3_1 w=33.648 l=33.648
-xc4n n4n n4p sky130_fd_pr__cap_mim_m3_1 w=33.648 l=33.648
+xc4p n4p n4n sky130_fd_pr__cap_mim_m3_1 w=33.652 l=33.652
+xc4n n4n n4p sky130_fd_pr__cap_mim_m3_1 w=33.652 l=33.652
 xtestsw vdd vss test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng n4p n4n n5p n5n
 + ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc testsw
 
 xint5 n5p n5n n4p n4n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lc5 tn0 integ notas=1
-xc5p n5p n5n sky130_fd_pr__cap_mim_m3_1 w=58.981 l=58.981
-xc5n n5n n5p sky130_fd_pr__cap_mim_m3_1 w=58.981 l=58.981
+xc5p n5p n5n sky130_fd_pr__cap_mim_m3_1 w=58.982 l=58.982
+xc5n n5n n5p sky130_fd_pr__cap_mim_m3_1 w=58.982 l=58.982
 
 * output: alpha1 through the attenuator, alpha3, alpha5, into a diode-connected load OTA
 xatten n1p n1n a1p a1n vss atten

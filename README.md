@@ -8,20 +8,20 @@ negative-resistance loads raise every integrator's gain. A test mode closes
 integrators 4 and 5 into an oscillator whose frequency tracks the cutoff.
 
 ```
-            +-------------------- -G (v1 + v2 + v3 + v4 + v5) -------------------+
-            v                                                                   |
- vin --[G]--> n1 --[G]--> n2 --[G]--> n3 --[G]--> n4 --[G]--> n5 ---------------+
-             C1 |        C2          C3 |        C4 ^        C5 |
-                |                       |           |  test OTA |  (test mode)
-          atten + [G]            [0.107 G]          +---[-G]----+--> slicer --> osc
-                |                       |                       |
-                +--------> vout <-------+-------------[G]-------+
-                            |
-                         [G] load
+                 +-------- leader feedback -G (v1 + v2 + v3 + v4 + v5) --------+
+                 v                                                             |
+ vin ---[G]---> (1) ---[G]---> (2) ---[G]---> (3) ---[G]---> (4) ---[G]---> (5)
+                 |                             |              ^              |
+                 |                             |              +----[-G]------+ test OTA
+              [atten]                          |                             +--> slicer --> osc
+                 |                             |                             |
+                [G]                        [0.107 G]                        [G]
+                 +---------------------------> vout <------------------------+
+                                                |
+                                        [G] load, diode-connected
 
+  (n): integrator cell, capacitor C_n, cmfb, negr units, soft clamp
   bias: vref / R_B, G loop on an 8-slice replica, 4-bit trim of the slice groups
-  every node: cmfb (followers, bypassed sense, error pair on the load share),
-              negr units, soft differential clamp
 ```
 
 ## Results
@@ -34,6 +34,21 @@ built, are listed in `signoff/pending` with their best figure.
 RESULTS_TABLE
 
 ![Response at typical](doc/response.png)
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | differential input, common mode 1.0 V, 400 mVpp differential full scale |
+| voutp, voutn | out | differential output, common mode 1.0 V, 1 pF a pin |
+| vdd, vss | supply | 1.8 V, 1.7 to 1.9 V |
+| vref | in | 1.0 V bias reference, gates only |
+| trim0 to trim3 | in | static cutoff trim, CMOS levels, code 0 to 15 |
+| test | in | high for test mode |
+| osc | out | slicer output of the test-mode oscillator, low in normal mode |
+
+The reference clock, the count code and its valid flag belong to the test-mode
+counter, which is not built yet.
 
 ## Setting up and running
 

@@ -10,3 +10,7 @@ NMOS in antiparallel with their bodies on their sources (deep n-well), knee near
 0.4 V. A plain pair with bodies on vss had its knee near 0.7 V and did not help. With
 the clamp the residual is under 1 uV, node 2 peaks at 0.68 V, and THD at 2 MHz does
 not move. The clamp's capacitance was calibrated out with the others.
+
+At ss_cold the first clamp (W 10) let node 2 reach 0.72 V and the filter kept
+360 mVpp. The threshold is higher there, so the devices were widened to W 30, which
+lowers the knee by about 40 mV; ss_cold then recovers with node 2 at 0.65 V.
