@@ -31,7 +31,31 @@ and estimated wire loads), simulated by `signoff sim signoff/panflf.toml BENCH` 
 2026-12-22. Nothing is drawn or extracted yet. Rows that miss, or whose part is not
 built, are listed in `signoff/pending` with their best figure.
 
-RESULTS_TABLE
+The table is the sign-off run of commit f7b24c4 (`make test` in CI on a clean clone,
+`signoff run signoff/panflf.toml`, the last line SIGNOFF OPEN). The worst value is
+over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the row names fewer, each
+filter row at its corner's best trim code (7, 15, 13 and 1).
+
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| Passband ripple up to cutoff | at most 1.0 dB | 0.69 dB | ff_cold | met on the schematic; the row asks for extracted integrator cells, which are not drawn yet |
+| Stopband attenuation, 1.7 to 20 times cutoff | at least 40 dB | 47.9 dB | ff_cold | met |
+| Cutoff with the best trim code | 9.6 to 10.4 MHz | 9.91 to 10.07 MHz | tt, ss_hot | met; ss_hot needs code 15, the top of the range |
+| Output noise, 10 kHz to 10 MHz | at most 200 uV | 218.3 uV | ss_hot | missed, pending |
+| THD, 400 mVpp at 2 MHz | at most -36 dB | -38.7 dB | ss_cold | met |
+| Supply rejection at 1 MHz, 20 mismatch samples | at least 40 dB | 54.4 dB | tt | met |
+| Power at code 7 | at most 8 mW | 6.72 mW | tt | met |
+| 1 MHz gain from power-up | -1 to 1 dB | -0.54 dB | tt | met |
+| 30 MHz rejection from power-up | at least 40 dB | 50.6 dB | ss_cold | met |
+| Negative to output conductance | at most 0.95 | 0.92 | ff_cold | met |
+| Common-mode loop phase margin | at least 45 deg | 85.9 deg | ff_cold | met |
+| Bias loop phase margin | at least 45 deg | 73.4 deg | ff_cold | met |
+| Start-up after a 1 us ramp | at most 10 us | 2.31 us | ss_hot | met |
+| Recovery after a burst at cutoff (own row) | at most 5 mV | 0.05 uV | ss_cold | met |
+| Test-mode count against cutoff (stretch) | at most 2% | 1.25% | ss_cold | met |
+| Dynamic range (stretch, model) | at least 60 dB | | | model not built |
+| Model cutoff against transistors | at most 3% | | | model not built, pending |
+| Counter bench, reset, slack, routing | | | | counter not built, pending |
 
 ![Response at typical](doc/response.png)
 
