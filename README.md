@@ -31,7 +31,7 @@ and estimated wire loads), simulated by `signoff sim signoff/panflf.toml BENCH` 
 2026-12-22. Nothing is drawn or extracted yet. Rows that miss, or whose part is not
 built, are listed in `signoff/pending` with their best figure.
 
-The table is the sign-off run of commit f7b24c4 (`make test` in CI on a clean clone,
+The table is the sign-off run of commit b6eef0e (`make test` in CI on a clean clone,
 `signoff run signoff/panflf.toml`, the last line SIGNOFF OPEN). The worst value is
 over the four corners (tt, ss_hot, ss_cold, ff_cold) unless the row names fewer, each
 filter row at its corner's best trim code (7, 15, 13 and 1).

@@ -10,7 +10,7 @@ The integrator cell passes its tn0 port to its cmfb, and node 4's cell gets the 
 
 ## Fix
 
-The cmfb of every integrator cell must be biased from the unswitched tn0. In a scratch copy of the project we gave `integ` one more port for its cmfb bias and tied it to tn0 in all five instances, and left everything else as it is. The testmode bench then gave:
+The cmfb of every integrator cell must be biased from the unswitched tn0. We gave `integ` one more port for its cmfb bias and tied it to tn0 in all five instances. In a scratch copy with only that change, the testmode bench gave:
 
 | Figure | Without the change | With the change |
 |---|---|---|
@@ -22,4 +22,4 @@ The cmfb of every integrator cell must be biased from the unswitched tn0. In a s
 | fc_meas_mhz | 9.703 | 9.703 |
 | count_error_pct | 100 | 1.27 |
 
-The change belongs in integ.sp and panflf.sp.
+The integrator cell now has the port (tcm), tied to tn0 in all five instances.
