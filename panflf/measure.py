@@ -11,8 +11,11 @@ from scipy.interpolate import CubicSpline
 SAMPLES_PER_PERIOD = 64
 
 
-def thd_db(time, signal, f0, harmonics=5):
-    """THD in dB over the last whole number of periods of f0 in the record."""
+def whole_periods(time, signal, frequency, least, samples_per_period=SAMPLES_PER_PERIOD):
+    """The last whole number of periods of frequency in the record, resampled uniformly.
+
+    Returns the uniform times, the resampled signal and the number of periods.
+    """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.ndim != 1 or time.shape != signal.shape:
@@ -21,22 +24,25 @@ def thd_db(time, signal, f0, harmonics=5):
         raise ValueError("the record holds NaN or infinite values")
     if time.size < 2 or np.any(np.diff(time) <= 0.0):
         raise ValueError("time must hold two or more strictly increasing samples")
-    if f0 <= 0.0:
-        raise ValueError("f0 must be positive")
+    if frequency <= 0.0:
+        raise ValueError("the frequency must be positive")
+
+    periods = math.floor((time[-1] - time[0]) * frequency * (1.0 + 1e-9))
+    if periods < least:
+        raise ValueError(f"the record holds {(time[-1] - time[0]) * frequency:.2f} periods of {frequency:g} Hz, "
+                         f"at least {least} are needed")
+
+    count = periods * samples_per_period
+    begin = time[-1] - periods / frequency
+    uniform = begin + np.arange(count) * (periods / frequency) / count
+    return uniform, CubicSpline(time, signal)(uniform), periods
+
+
+def thd_db(time, signal, f0, harmonics=5):
+    """THD in dB over the last whole number of periods of f0 in the record."""
     if harmonics < 2:
         raise ValueError("harmonics must be 2 or more")
-
-    periods = math.floor((time[-1] - time[0]) * f0 * (1.0 + 1e-9))
-    if periods < 2:
-        raise ValueError(f"the record holds {(time[-1] - time[0]) * f0:.2f} periods, at least 2 are needed")
-
-    # Uniform resampling
-    samples_per_period = max(SAMPLES_PER_PERIOD, 4 * harmonics)
-    count = periods * samples_per_period
-    start = time[-1] - periods / f0
-    uniform = start + np.arange(count) * (periods / f0) / count
-    spline = CubicSpline(time, signal)
-    window = spline(uniform)
+    _, window, periods = whole_periods(time, signal, f0, 2, max(SAMPLES_PER_PERIOD, 4 * harmonics))
     window -= window.mean()
 
     # Harmonic bins
@@ -55,21 +61,8 @@ def tone_amplitude(time, signal, frequency, start=None):
     if start is not None:
         kept = time >= start
         time, signal = time[kept], signal[kept]
-    if time.size < 2 or np.any(np.diff(time) <= 0.0):
-        raise ValueError("time must hold two or more strictly increasing samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("the record holds NaN or infinite values")
-    periods = math.floor((time[-1] - time[0]) * frequency * (1.0 + 1e-9))
-    if periods < 1:
-        raise ValueError(f"the record holds less than one period of {frequency:g} Hz")
-
-    # Projection on sine and cosine over whole periods
-    count = periods * SAMPLES_PER_PERIOD
-    begin = time[-1] - periods / frequency
-    uniform = begin + np.arange(count) * (periods / frequency) / count
-    window = CubicSpline(time, signal)(uniform)
-    phase = 2 * np.pi * frequency * uniform
-    return float(2.0 * abs(np.mean(window * np.exp(-1j * phase))))
+    uniform, window, _ = whole_periods(time, signal, frequency, 1)
+    return float(2.0 * abs(np.mean(window * np.exp(-2j * np.pi * frequency * uniform))))
 
 
 def settle_time(time, signals, band, after=0.0):
