@@ -19,6 +19,17 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_typ,ff_hot_low,tt_low,tt_high,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
+CROSSING_BENCHES := ac negr cmfb bias testmode
+CROSSING_RUN := signoff sim crossings/panflf.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings
+
+crossings:
+	mkdir -p build
+	$(CROSSING_RUN) 2>&1 | tee build/crossings.log
+	python3 -m panflf.crossings build/crossings/spec/values.csv build/crossings.log \
+		--corners $(CROSSINGS) --command "$(CROSSING_RUN)" --out doc/crossings.md
+
 prototype:
 	python3 -m panflf.prototype
 

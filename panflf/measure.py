@@ -65,8 +65,13 @@ def tone_amplitude(time, signal, frequency, start=None):
     return float(2.0 * abs(np.mean(window * np.exp(-2j * np.pi * frequency * uniform))))
 
 
-def settle_time(time, signals, band, after=0.0):
-    """Time from after until the last sample at which any signal lies outside band of its final value."""
+def settle_time(time, signals, band, after=0.0, targets=None):
+    """Time from after until the last sample at which any signal lies outside band of its target.
+
+    Each signal's target is its final value unless targets is given, as anything
+    that broadcasts to (signals, samples). A signal that ends outside its band
+    has not settled, and that is an error.
+    """
     time = np.asarray(time, dtype=float)
     signals = np.atleast_2d(np.asarray(signals, dtype=float))
     if signals.shape[-1] != time.size:
@@ -77,13 +82,66 @@ def settle_time(time, signals, band, after=0.0):
         raise ValueError("the record holds NaN or infinite values")
     if time[-1] <= after:
         raise ValueError("the record ends before the settling starts")
-    outside = np.any(np.abs(signals - signals[:, -1:]) > band, axis=0)
+    targets = signals[:, -1:] if targets is None else np.broadcast_to(np.asarray(targets, dtype=float), signals.shape)
+    outside = np.any(np.abs(signals - targets) > band, axis=0)
     if not outside.any():
         return 0.0
     last = time[np.nonzero(outside)[0][-1]]
     if last >= time[-2]:
-        raise ValueError("a signal is still moving at the end of the record")
+        raise ValueError("a signal is still outside its band at the end of the record")
     return max(0.0, float(last - after))
+
+
+def tone_gain_track(time, signal_in, signal_out, frequency, start=0.0):
+    """Gain in dB of the tone at frequency, over one-period windows stepped by half a period.
+
+    Returns the end time of each window and the gain there.
+    """
+    time = np.asarray(time, dtype=float)
+    kept = time >= start
+    uniform, resampled_in, periods = whole_periods(time[kept], np.asarray(signal_in, dtype=float)[kept], frequency, 2)
+    resampled_out = CubicSpline(time[kept], np.asarray(signal_out, dtype=float)[kept])(uniform)
+    rotation = np.exp(-2j * np.pi * frequency * uniform)
+    half = SAMPLES_PER_PERIOD // 2
+    ends, gains = [], []
+    for first in range(0, (2 * periods - 1) * half, half):
+        window = slice(first, first + SAMPLES_PER_PERIOD)
+        amplitude_in = abs(np.mean(resampled_in[window] * rotation[window]))
+        if amplitude_in == 0.0:
+            raise ValueError("no input tone at the frequency")
+        amplitude_out = abs(np.mean(resampled_out[window] * rotation[window]))
+        ends.append(uniform[first + SAMPLES_PER_PERIOD - 1])
+        gains.append(20.0 * math.log10(max(amplitude_out, 1e-30) / amplitude_in))
+    return np.array(ends), np.array(gains)
+
+
+def startup_time(time, bias, reference, levels, tone_in, tone_out, after, bias_band, level_band,
+                 frequency=1e6, gain_band=0.05, gain_limit=1.0):
+    """Start-up time against the state that a working filter reaches.
+
+    Bias lines settle within bias_band of their final values, every common-mode
+    level within level_band of the reference, and the tone's gain within
+    gain_band of its final value, which must itself lie within gain_limit dB of
+    unity. Returns the latest of the three, counted from after.
+    """
+    levels = np.atleast_2d(np.asarray(levels, dtype=float))
+    ends, gains = tone_gain_track(time, tone_in, tone_out, frequency)
+    if abs(gains[-1]) > gain_limit:
+        raise ValueError(f"the tone's final gain is {gains[-1]:.2f} dB, outside {gain_limit} dB of unity")
+    parts = {
+        "bias lines": lambda: settle_time(time, bias, bias_band, after),
+        "common-mode levels": lambda: settle_time(time, levels, level_band, after, targets=np.broadcast_to(reference, levels.shape)),
+        "tone gain": lambda: settle_time(ends, [gains], gain_band, after),
+    }
+    settled = []
+    for name, part in parts.items():
+        try:
+            settled.append(part())
+        except ValueError as error:
+            offsets = ", ".join(f"{1e3 * (level[-1] - reference[-1]):+.1f}" for level in levels)
+            detail = f" (final offsets from vref {offsets} mV)" if name == "common-mode levels" else ""
+            raise ValueError(f"{name}: {error}{detail}") from None
+    return max(settled)
 
 
 def read_columns(path, width_ok, expected):
@@ -135,6 +193,13 @@ def main(arguments=None):
     settle.add_argument("file", type=Path)
     settle.add_argument("--after", type=float, required=True, help="time the settling is counted from (s)")
     settle.add_argument("--band", type=float, required=True, help="band around the final value (V)")
+    startup = commands.add_parser("startup", help="start-up time from bias lines, vref, common-mode levels and a tone")
+    startup.add_argument("file", type=Path)
+    startup.add_argument("--bias", type=int, required=True, help="number of bias-line vectors, first in the file")
+    startup.add_argument("--after", type=float, required=True, help="time the settling is counted from (s)")
+    startup.add_argument("--band", type=float, required=True, help="band of the bias lines around their final values (V)")
+    startup.add_argument("--level-band", type=float, required=True, help="band of the common-mode levels around vref (V)")
+    startup.add_argument("--tone", type=float, default=1e6, help="tone frequency (Hz)")
     options = parser.parse_args(arguments)
 
     try:
@@ -152,8 +217,18 @@ def main(arguments=None):
             low_out, high_out = (tone_amplitude(time, values[:, 1], frequency, options.start) for frequency in (1e6, 30e6))
             print(f"gain_1m_db = {20 * math.log10(low_out / low_in):.3f}")
             print(f"reject_30m_db = {20 * math.log10((low_out / low_in) / (high_out / high_in)):.3f}")
-        else:
+        elif options.command == "settle":
             print(f"settle_us = {1e6 * settle_time(time, values.T, options.band, options.after):.4f}")
+        else:
+            # columns: bias lines, vref, common-mode levels, tone in, tone out
+            if values.shape[1] < options.bias + 4:
+                raise ValueError(f"expected {options.bias} bias lines, vref, levels and two tone vectors")
+            bias = values[:, :options.bias].T
+            reference = values[:, options.bias]
+            levels = values[:, options.bias + 1:-2].T
+            seconds = startup_time(time, bias, reference, levels, values[:, -2], values[:, -1], options.after,
+                                   options.band, options.level_band, options.tone)
+            print(f"settle_us = {1e6 * seconds:.4f}")
     except (OSError, ValueError, ZeroDivisionError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

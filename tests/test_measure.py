@@ -168,3 +168,60 @@ def test_settle_command_reports_bad_file(tmp_path):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("0 1\n1e-6 oops\n")
     assert measure.main(["settle", str(garbled), "--after", "0", "--band", "0.01"]) == 1
+
+
+def startup_record(cm_offset=0.0, gain=1.0, settle=2e-6):
+    """Bias line, vref, two common-mode levels and a 1 MHz tone through a filter that settles at settle."""
+    time = np.linspace(0.0, 8e-6, 16001)
+    ready = time >= settle
+    bias = np.where(ready, 0.7, 0.2)
+    reference = np.full_like(time, 1.0)
+    levels = [np.where(ready, 1.0 + cm_offset, 0.4), np.where(time >= settle / 2, 1.0, 0.4)]
+    tone_in = 0.05 * np.sin(2 * np.pi * 1e6 * time)
+    tone_out = np.where(ready, gain, 0.1) * tone_in
+    return time, [bias], reference, levels, tone_in, tone_out
+
+
+def test_startup_time_takes_the_latest_part():
+    time, bias, reference, levels, tone_in, tone_out = startup_record()
+    # the tone's last window that still holds the old gain ends near 2.5 us
+    assert measure.startup_time(time, bias, reference, levels, tone_in, tone_out, 1e-6, 0.005, 0.05) == pytest.approx(1.5e-6, abs=0.05e-6)
+    late = np.where(time >= 4e-6, 1.0, 0.4)
+    for order in ([late, levels[1]], [levels[1], late]):
+        assert measure.startup_time(time, bias, reference, order, tone_in, tone_out, 1e-6, 0.005, 0.05) == pytest.approx(3e-6, abs=1e-9)
+
+
+def test_startup_time_refuses_a_steady_wrong_common_mode():
+    time, bias, reference, levels, tone_in, tone_out = startup_record(cm_offset=0.08)
+    with pytest.raises(ValueError):
+        measure.startup_time(time, bias, reference, levels, tone_in, tone_out, 1e-6, 0.005, 0.05)
+    time, bias, reference, levels, tone_in, tone_out = startup_record(cm_offset=-0.08)
+    with pytest.raises(ValueError):
+        measure.startup_time(time, bias, reference, levels, tone_in, tone_out, 1e-6, 0.005, 0.05)
+
+
+def test_startup_time_refuses_a_steady_wrong_gain():
+    time, bias, reference, levels, tone_in, tone_out = startup_record(gain=0.5)
+    with pytest.raises(ValueError):
+        measure.startup_time(time, bias, reference, levels, tone_in, tone_out, 1e-6, 0.005, 0.05)
+    time, bias, reference, levels, tone_in, tone_out = startup_record(gain=1.1)
+    assert measure.startup_time(time, bias, reference, levels, tone_in, tone_out, 1e-6, 0.005, 0.05) < 2e-6
+
+
+def test_tone_gain_track_reads_a_known_gain():
+    time = np.linspace(0.0, 5e-6, 5001)
+    tone_in = np.sin(2 * np.pi * 1e6 * time)
+    ends, gains = measure.tone_gain_track(time, tone_in, 0.5 * np.cos(2 * np.pi * 1e6 * time), 1e6)
+    assert np.allclose(gains, 20 * np.log10(0.5), atol=1e-3)
+    assert ends[-1] == pytest.approx(5e-6, abs=2e-8)
+    assert np.all(np.diff(ends) == pytest.approx(0.5e-6))
+
+
+def test_startup_command_reads_its_columns(tmp_path):
+    time, bias, reference, levels, tone_in, tone_out = startup_record()
+    columns = [bias[0], reference, *levels, tone_in, tone_out]
+    path = tmp_path / "startup.txt"
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+    assert measure.main(["startup", str(path), "--bias", "1", "--after", "1e-6", "--band", "0.005", "--level-band", "0.05"]) == 0
+    assert measure.main(["startup", str(path), "--bias", "6", "--after", "1e-6", "--band", "0.005", "--level-band", "0.05"]) == 1
+    assert measure.main(["startup", str(tmp_path / "absent.txt"), "--bias", "1", "--after", "1e-6", "--band", "0.005", "--level-band", "0.05"]) == 1
