@@ -4,6 +4,7 @@
 .include ../ip/atten.sp
 .include ../ip/loadbias.sp
 .include ../ip/bias.sp
+.include ../ip/clampbias.sp
 
 vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 1.0
@@ -16,6 +17,7 @@ vtrim3 trim3 0 0
 
 xbias vdd 0 vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng bias
 xloads vdd 0 tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
+xclampbias vnf vref tn0 vdd 0 clampbias
 
 * node 2 without its negr unit: one OTA output, input held, and a test current
 xota2 a2 b2 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc2 vcp ota
@@ -42,7 +44,7 @@ vua ua 0 dc 1.0 ac 0.5
 vub ub 0 dc 1.0 ac -0.5
 
 * the whole node-2 cell, for its gain and its differential offset
-xcell e2 f2 cm cm vdd 0 vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lce tn0 integ notas=1
+xcell e2 f2 cm cm vdd 0 vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lce tn0 vnf integ notas=1
 itestc e2 f2 dc 0 ac 1u
 
 .control

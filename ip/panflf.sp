@@ -5,15 +5,17 @@
 .include loadbias.sp
 .include bias.sp
 .include testsw.sp
+.include clampbias.sp
 
 .subckt panflf vinp vinn voutp voutn vdd vss vref trim0 trim1 trim2 trim3 test osc
 
 * bias lines
 xbias vdd vss vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng bias
 xloads vdd vss tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
+xclampbias vnf vref tn0 vdd vss clampbias
 
 * node 1: input OTA, leader feedback from all five nodes
-xint1 n1p n1n vinp vinn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lc1 tn0 integ notas=6
+xint1 n1p n1n vinp vinn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lc1 tn0 vnf integ notas=6
 * the self feedback is 1.6% short of G, because the node already loses that much
 * through its six OTA outputs and the attenuator
 xfb1 n1p n1n n1n n1p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota scale=0.984
@@ -30,15 +32,15 @@ xc1p n1p n1n sky130_fd_pr__cap_mim_m3_1 w=15.380 l=15.380
 xc1n n1n n1p sky130_fd_pr__cap_mim_m3_1 w=15.380 l=15.380
 
 * nodes 2 to 5
-xint2 n2p n2n n1p n1n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lc2 tn0 integ notas=1
+xint2 n2p n2n n1p n1n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lc2 tn0 vnf integ notas=1
 
-xint3 n3p n3n n2p n2n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lc3 tn0 integ notas=1
+xint3 n3p n3n n2p n2n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lc3 tn0 vnf integ notas=1
 xc3p n3p n3n sky130_fd_pr__cap_mim_m3_1 w=31.704 l=31.704
 xc3n n3n n3p sky130_fd_pr__cap_mim_m3_1 w=31.704 l=31.704
 
 * node 4 takes its lines through the test-mode network, which swaps its
 * input OTA for the test OTA cross-wired from node 5
-xint4 n4p n4n n3p n3n vdd vss vref ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 vcp nvng lc4 tn0 integ notas=2
+xint4 n4p n4n n3p n3n vdd vss vref ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 vcp nvng lc4 tn0 vnf integ notas=2
 xtest4 n4p n4n n5n n5p vdd vss ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 lc4 vcp ota neutral=0
 xneg4t n4p n4n tvng vss negr
 xc4p n4p n4n sky130_fd_pr__cap_mim_m3_1 w=33.652 l=33.652
@@ -46,7 +48,7 @@ xc4n n4n n4p sky130_fd_pr__cap_mim_m3_1 w=33.652 l=33.652
 xtestsw vdd vss test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng n4p n4n n5p n5n
 + ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc testsw
 
-xint5 n5p n5n n4p n4n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lc5 tn0 integ notas=1
+xint5 n5p n5n n4p n4n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lc5 tn0 vnf integ notas=1
 xc5p n5p n5n sky130_fd_pr__cap_mim_m3_1 w=58.982 l=58.982
 xc5n n5n n5p sky130_fd_pr__cap_mim_m3_1 w=58.982 l=58.982
 
