@@ -2,6 +2,7 @@
 .param vdd=1.8
 .include ../ip/bias.sp
 .include ../ip/ota.sp
+.include ../ip/casbias.sp
 
 * supplies, reference and trim code 7
 vsupply vdd 0 {vdd}
@@ -24,9 +25,9 @@ vprobereplicaload replicaload replicaloaddrive dc 0 ac 0
 iprobereplicaload 0 replicaload dc 0 ac 0
 
 * three real OTAs, inputs and outputs held at 1.0 V
-xota1 out1p out1n in1p in1n vdd vss1 tn0 tn1 tn2 tn4 tn8 lineon lineon lineon lineon vdd lineon vcp ota
-xota2 out2p out2n incm incm vdd 0 tn0 tn1 tn2 tn4 tn8 lineon lineon lineon lineon vdd lineon vcp ota
-xota3 out3p out3n incm incm vdd 0 tn0 tn1 tn2 tn4 tn8 lineon lineon lineon lineon vdd lineon vcp ota
+xota1 out1p out1n in1p in1n vdd vss1 tn0 tn1 tn2 tn4 tn8 lineon lineon lineon lineon vdd vdd vcp vcn ota
+xota2 out2p out2n incm incm vdd 0 tn0 tn1 tn2 tn4 tn8 lineon lineon lineon lineon vdd vdd vcp vcn ota
+xota3 out3p out3n incm incm vdd 0 tn0 tn1 tn2 tn4 tn8 lineon lineon lineon lineon vdd vdd vcp vcn ota
 vin1p in1p 0 dc 1.0 ac 0
 vin1n in1n 0 dc 1.0 ac 0
 vincm incm 0 1.0
@@ -39,14 +40,18 @@ vout3p out3p 0 1.0
 vout3n out3n 0 1.0
 
 * load line of the active groups, a cascoded diode on a tail copy as in the
-* filter's load bias; the off group's loads sit at vdd
+* filter's load bias; the off group's loads and the common-mode shares sit at vdd
 xlinetail lineon tn0 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xlinecasc lineon vcp linemid vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xlineload linemid lineon vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xlinecasc lineon vcp linemid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xlineload linemid lineon linesource vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xlinedegen vdd linesource 0 sky130_fd_pr__res_high_po w=1.4 l=7
 
 * one negr tail, its drain held where the cross pair's sources sit
 xnegtail negsource vng 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vnegsource negsource 0 0.5
+
+* cascode line of the OTAs
+xcasbias vcn vref tn0 vdd 0 casbias
 
 * MIM standing for the rest of the filter: the other eleven OTAs, the cmfb
 * and load-bias references and the negr tails, at the gate capacitance the
@@ -63,25 +68,19 @@ xrestvng vng 0 sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7
 set num_threads=1
 op
 let i_ref_ua = 1e6*@m.xb.xpass.msky130_fd_pr__pfet_01v8[id]
-let tail_ua = 1e6*i(vss1)/48
+let tail_ua = 1e6*i(vss1)/46
 let idd_ua = -1e6*i(vbiassupply)
 let vng_ua = -1e6*i(vnegsource)
 
-* least VSD - vdsat of the loads and share loads in the active groups
+* least VSD - vdsat of the fixed loads in the active groups; the shares are off
 let vcp_margin_mv = 1e4
 foreach ota xota1 xota2 xota3
   foreach group xbase xtrim1 xtrim2 xtrim4
     foreach side p n
-      let margin = 1e3*(v(vdd) - v({$ota}.{$group}.c{$side}) - @m.{$ota}.{$group}.xload{$side}.msky130_fd_pr__pfet_01v8[vdsat])
+      let margin = 1e3*(v({$ota}.{$group}.ls{$side}) - v({$ota}.{$group}.c{$side}) - @m.{$ota}.{$group}.xload{$side}.msky130_fd_pr__pfet_01v8[vdsat])
       if margin < vcp_margin_mv
         let vcp_margin_mv = margin
       end
-    end
-  end
-  foreach side p n
-    let margin = 1e3*(v(vdd) - v({$ota}.xshare.c{$side}) - @m.{$ota}.xshare.xshare{$side}.msky130_fd_pr__pfet_01v8[vdsat])
-    if margin < vcp_margin_mv
-      let vcp_margin_mv = margin
     end
   end
 end
@@ -91,12 +90,12 @@ set idd_ua = "$&idd_ua"
 set vng_ua = "$&vng_ua"
 set vcp_margin_mv = "$&vcp_margin_mv"
 
-* G of one slice, from the 24 slices of one OTA at 1 kHz
+* G of one slice, from the 23 slices of one OTA at 1 kHz
 alter vin1p acmag=0.5
 alter vin1n acmag=0.5
 alter vin1n acphase=180
 ac lin 1 1k 1k
-let g_slice_us = 1e6*real(i(vout1p))/24
+let g_slice_us = 1e6*real(i(vout1p))/23
 set g_slice_us = "$&g_slice_us"
 alter vin1p acmag=0
 alter vin1n acmag=0

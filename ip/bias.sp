@@ -88,10 +88,10 @@ xpcascopy pcascode pcascode pcasmid vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 
 * R_D, four units of about 5.03 kOhm split about dmid. Their length sets G: a
 * real slice reads 12.5 uS at tt, since the small-signal G is 1% above the
 * chord that the loop holds at 150 mV.
-xrd1 dtop drd1 vss sky130_fd_pr__res_high_po w=1 l=14.31
-xrd2 drd1 dmid vss sky130_fd_pr__res_high_po w=1 l=14.31
-xrd3 dmid drd3 vss sky130_fd_pr__res_high_po w=1 l=14.31
-xrd4 drd3 dbottom vss sky130_fd_pr__res_high_po w=1 l=14.31
+xrd1 dtop drd1 vss sky130_fd_pr__res_high_po w=1 l=12.55
+xrd2 drd1 dmid vss sky130_fd_pr__res_high_po w=1 l=12.55
+xrd3 dmid drd3 vss sky130_fd_pr__res_high_po w=1 l=12.55
+xrd4 drd3 dbottom vss sky130_fd_pr__res_high_po w=1 l=12.55
 
 * R_B, about 124 kOhm for V_D of 150 mV and I_R of 7.4 uA
 xrb dbottom vss vss sky130_fd_pr__res_high_po w=1 l=381

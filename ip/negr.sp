@@ -5,7 +5,11 @@
 xcrossp outp outn src vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcrossn outn outp src vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail, the vng reference device made 13% wider, which puts the ratio of
-* negative to output conductance near 0.85 at typical
-xtail src vng vss vss sky130_fd_pr__nfet_01v8 w=1.13 l=4 ad=0.33 as=0.33 pd=2.84 ps=2.84
+* Tail of two devices in series, about a fifteenth of the vng reference device's
+* W/L, which puts the ratio of negative to output conductance near 0.65 at
+* typical. The cascoded OTAs left too little output conductance for a width
+* change alone: W 0.6 is the narrowest width whose long bin is sound at ss
+* (W 0.42 to 0.55 above L 8 has a negative Pclm), and L 20 the longest bin.
+xtail1 src vng mid vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xtail2 mid vng vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=16 ad=0.17 as=0.17 pd=1.78 ps=1.78
 .ends negr

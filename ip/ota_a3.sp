@@ -2,15 +2,12 @@
 * gives 0.1073 of its G once the lengthened small groups are counted
 .include ota_group.sp
 
-.subckt ota_a3 outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc vcp
-xbase outp outn inp inn vdd vss tn0 lp0 vcp ota_group slices={17*0.1116} loadshare=0.7176
-xshare outp outn vdd lc vcp ota_cmshare slices={4.8*0.1116}
-xtrim1 outp outn inp inn vdd vss tn1 lp1 vcp ota_group slices={1*0.1116}
-xtrim2 outp outn inp inn vdd vss tn2 lp2 vcp ota_group slices={2*0.1116}
-xtrim4 outp outn inp inn vdd vss tn4 lp4 vcp ota_group slices={4*0.1116}
-xtrim8 outp outn inp inn vdd vss tn8 lp8 vcp ota_group slices={8*0.1116}
+.subckt ota_a3 outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc vcp vcn
+xbase outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={16*0.1116} loadshare=0.7125
+xshare outp outn vdd lc vcp ota_cmshare slices={4.6*0.1116}
+xtrim1 outp outn inp inn vdd vss tn1 lp1 vcp vcn ota_slice slices={1*0.1116}
+xtrim2 outp outn inp inn vdd vss tn2 lp2 vcp vcn ota_slice slices={2*0.1116}
+xtrim4 outp outn inp inn vdd vss tn4 lp4 vcp vcn ota_slice slices={4*0.1116}
+xtrim8 outp outn inp inn vdd vss tn8 lp8 vcp vcn ota_slice slices={8*0.1116}
 
-* neutralization, as in the unit OTA
-xneutp inp outp sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
-xneutn inn outn sky130_fd_pr__cap_mim_m3_1 w=1.05 l=1.05
 .ends ota_a3

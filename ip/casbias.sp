@@ -1,0 +1,24 @@
+* NMOS cascode line of the OTA slices: one pair source plus a fixed drop
+
+.subckt casbias vcn vref tn0 vdd vss
+* pair replica on vref, one slice side of current, so rs follows the pairs'
+* sources over process and temperature
+xpair vdd vref rs vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38
+xsink1 rs tn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink2 rs tn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* one slice side from a tn0 copy, mirrored down through the shift
+xrefsink pref tn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefdiode pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource vcn pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* The shift is the pairs' VDS. It is a res_high_po like the degeneration, so
+* the drop follows the slice's I R and the pairs keep their margin at any corner.
+xshift shift rs vss sky130_fd_pr__res_high_po w=0.35 l=75
+
+* cascode copy, diode-connected
+xcopy vcn vcn shift vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* bypass, about 0.5 pF
+xbypass vcn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+.ends casbias
