@@ -33,9 +33,9 @@ xsourcecap sp sn sky130_fd_pr__cap_mim_m3_1 w={max(1.78*sqrt(slices),1)} l={max(
 * centre-fed tail, whose noise stays common-mode
 xtail mid tn vss vss sky130_fd_pr__nfet_01v8 w={max(8*slices,0.42)} l={2*max(8*slices,0.42)/(8*slices)} ad={0.29*max(8*slices,0.42)} as={0.29*max(8*slices,0.42)} pd={2*max(8*slices,0.42)+0.58} ps={2*max(8*slices,0.42)+0.58}
 
-* Fixed loads at L 1 with about 35 mV across res_high_po in their sources, which takes
-* their noise current to about half of a W 3 L 0.5 load's. loadshare below 1
-* leaves the rest of the group's current to the common-mode share.
+* Fixed loads at L 1 (gm/ID near 7.5 against 9.8 at L 0.5) with about 35 mV
+* across res_high_po in their sources, for less noise current on the node.
+* loadshare below 1 leaves the rest of the group's current to the common-mode share.
 xldegp vdd lsp vss sky130_fd_pr__res_high_po w={max(0.35*slices*loadshare,0.35)} l={7*max(0.35*slices*loadshare,0.35)/(0.35*slices*loadshare)}
 xldegn vdd lsn vss sky130_fd_pr__res_high_po w={max(0.35*slices*loadshare,0.35)} l={7*max(0.35*slices*loadshare,0.35)/(0.35*slices*loadshare)}
 xloadp cp lp lsp vdd sky130_fd_pr__pfet_01v8 w={max(3*slices*loadshare,0.42)} l={1*max(3*slices*loadshare,0.42)/(3*slices*loadshare)} ad={0.29*max(3*slices*loadshare,0.42)} as={0.29*max(3*slices*loadshare,0.42)} pd={2*max(3*slices*loadshare,0.42)+0.58} ps={2*max(3*slices*loadshare,0.42)+0.58}
