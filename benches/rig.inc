@@ -5,7 +5,8 @@ vrefsrc vrefs 0 1.0
 rref vrefs vref 1k
 
 * input common mode, 100 Ohm a side
-vcmsrc cm 0 1.0
+.param vincm=1.0
+vcmsrc cm 0 {vincm}
 rsrcp sp vinp 100
 rsrcn sn vinn 100
 
