@@ -1,9 +1,12 @@
-* panflf negr: negative conductance against the OTA output conductance, nodes 1 and 2
+* panflf negr: negative against output conductance on nodes 1, 2 and 4, offsets nulled
 .param vdd=1.8
-.include ../ip/integ.sp
+.include ../ip/ota.sp
+.include ../ip/negr.sp
+.include ../ip/cmfb.sp
 .include ../ip/atten.sp
 .include ../ip/loadbias.sp
 .include ../ip/bias.sp
+.include ../ip/testsw.sp
 
 vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 1.0
@@ -13,59 +16,128 @@ vtrim0 trim0 0 {vdd}
 vtrim1 trim1 0 {vdd}
 vtrim2 trim2 0 {vdd}
 vtrim3 trim3 0 0
+vtest test 0 0
 
 xbias vdd 0 vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng bias
 xloads vdd 0 tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
 
-* node 2 without its negr unit: one OTA output, input held, and a test current
-xota2 a2 b2 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc2 vcp ota
-xcm2 a2 b2 vref lc2 vdd 0 tn0 vcp cmfb notas=1
-itest2 a2 b2 dc 0 ac 1u
+* Each node is built from the cells of its integrator so that its negr units
+* sit behind ammeters (vm*). A DC servo on every node drives the OTA inputs until
+* the node's differential level is zero, so no OTA offset pushes the outputs off
+* their operating point. Its 1 MOhm, 1 F filter leaves the loop open at 1 kHz.
 
-* node 1 without its negr units: six OTA outputs and the attenuator
-xin1 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota
-xfb1 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota scale=0.984
-xfb2 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota
-xfb3 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota
-xfb4 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota
-xfb5 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota
+* node 1: input OTA, five feedback OTAs, attenuator and six negr units
+xin1 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota
+xfb1 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota scale=0.984
+xfb2 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota
+xfb3 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota
+xfb4 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota
+xfb5 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota
 xcm1 a1 b1 vref lc1 vdd 0 tn0 vcp cmfb notas=6
+xclamp1p a1 a1 b1 b1 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xclamp1n b1 b1 a1 a1 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xatten a1 b1 att1 att2 0 atten
-xalpha1 c1 d1 att1 att2 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp ota
-vc1 c1 0 1.0
-vd1 d1 0 1.0
-itest1 a1 b1 dc 0 ac 1u
+vm1p a1 u1p 0
+vm1n b1 u1n 0
+xneg1a u1p u1n vng 0 negr
+xneg1b u1p u1n vng 0 negr
+xneg1c u1p u1n vng 0 negr
+xneg1d u1p u1n vng 0 negr
+xneg1e u1p u1n vng 0 negr
+xneg1f u1p u1n vng 0 negr
+itest1 b1 a1 dc 0 ac 1u
+eservo1 s1 0 a1 b1 -1000
+rservo1 s1 f1 1meg
+cservo1 f1 0 1
+einp1 i1p cm f1 0 0.5
+einn1 i1n cm f1 0 -0.5
 
-* one negr unit alone, its drains held at the node level
-xunit ua ub vng 0 negr
-vua ua 0 dc 1.0 ac 0.5
-vub ub 0 dc 1.0 ac -0.5
+* node 2: one OTA and one negr unit
+xota2 a2 b2 i2p i2n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc2 vcp ota
+xcm2 a2 b2 vref lc2 vdd 0 tn0 vcp cmfb notas=1
+xclamp2p a2 a2 b2 b2 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xclamp2n b2 b2 a2 a2 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+vm2p a2 u2p 0
+vm2n b2 u2n 0
+xneg2 u2p u2n vng 0 negr
+itest2 b2 a2 dc 0 ac 1u
+eservo2 s2 0 a2 b2 -1000
+rservo2 s2 f2 1meg
+cservo2 f2 0 1
+einp2 i2p cm f2 0 0.5
+einn2 i2n cm f2 0 -0.5
 
-* the whole node-2 cell, for its gain and its differential offset
-xcell e2 f2 cm cm vdd 0 vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vng lce tn0 integ notas=1
-itestc e2 f2 dc 0 ac 1u
+* node 4: integrator OTA and test OTA, each with its negr unit, steered by testsw
+* The network's boost pair, loss doublet and kick sit on a node of their own
+* held at the common mode, because in test mode they make node 4 oscillate on
+* purpose. Only the line steering acts on the measured node.
+xota4 a4 b4 i4p i4n vdd 0 ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 lc4 vcp ota
+xtest4 a4 b4 i4p i4n vdd 0 ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 lc4 vcp ota neutral=0
+xcm4 a4 b4 vref lc4 vdd 0 tn0 vcp cmfb notas=2
+xclamp4p a4 a4 b4 b4 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xclamp4n b4 b4 a4 a4 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+vm4p a4 u4p 0
+vm4n b4 u4n 0
+xneg4 u4p u4n nvng 0 negr
+xneg4t u4p u4n tvng 0 negr
+xtestsw vdd 0 test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng boostp boostn cm cm
++ ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc testsw
+vboostp boostp 0 1.0
+vboostn boostn 0 1.0
+itest4 b4 a4 dc 0 ac 1u
+eservo4 s4 0 a4 b4 -1000
+rservo4 s4 f4 1meg
+cservo4 f4 0 1
+einp4 i4p cm f4 0 0.5
+einn4 i4n cm f4 0 -0.5
 
 .control
 op
-let level = (v(a2) + v(b2))/2
-alter vua dc = $&level
-alter vub dc = $&level
-let offset = 1e3*abs(v(e2) - v(f2))
-set offset = "$&offset"
-ac lin 1 1e3 1e3
+let supply = v(vdd)
+set vsup = "$&supply"
+set ratio_max = 0
 
-* conductances are differential; the unit's is the size of its negative conductance
-let g_neg = real(i(vua) - i(vub))/2
-let g_out2 = -real(1u/(v(a2) - v(b2)))
-let g_out1 = -real(1u/(v(a1) - v(b1)))
-let g_cell = -real(1u/(v(e2) - v(f2)))
-let ratio_2 = g_neg/g_out2
-let ratio_1 = 6*g_neg/g_out1
-let ratio_max = max(ratio_1, ratio_2)
-let g_neg_us = g_neg*1e6
-let g_out2_us = g_out2*1e6
-let g_out1_us = g_out1*1e6
-let g_cell_us = g_cell*1e6
-let offset2_mv = $offset
-print g_neg_us g_out2_us g_out1_us g_cell_us offset2_mv ratio_1 ratio_2 ratio_max
+foreach code 0 7 15
+  foreach pin 0 1 2 3
+    let level = (floor($code/2^$pin) - 2*floor($code/2^($pin+1)))*$vsup
+    alter vtrim$pin dc = $&level
+  end
+
+  foreach mode 0 1
+    let level = $mode*$vsup
+    alter vtest dc = $&level
+    op
+    ac lin 1 1e3 1e3
+
+    * one unit's share of the negr current, and the rest of the 1 uA test current
+    if $mode = 0
+      set nodes = ( 1 2 4 )
+      set tag = ""
+    else
+      set nodes = ( 4 )
+      set tag = "t"
+    end
+    foreach node $nodes
+      let vd = v(a$node) - v(b$node)
+      let iunits = (i(vm{$node}p) - i(vm{$node}n))/2
+      let units = 1
+      if $node = 1
+        let units = 6
+      end
+      let g_neg = -real(iunits/vd)/units
+      let g_out = real((1u - iunits)/vd)
+      let ratio = units*g_neg/g_out
+      let g_neg_us = g_neg*1e6
+      let g_out_us = g_out*1e6
+      echo "ratio_{$node}{$tag}_c{$code} = $&ratio"
+      echo "g_neg_{$node}{$tag}_c{$code}_us = $&g_neg_us"
+      echo "g_out_{$node}{$tag}_c{$code}_us = $&g_out_us"
+      if ratio > $ratio_max
+        set ratio_max = "$&ratio"
+      end
+    end
+  end
+end
+
+echo "ratio_max = $ratio_max"
 .endc

@@ -201,13 +201,28 @@ xnegunit30 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=18.3 ad=0.17 as=0.
 xnegunit31 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=18.3 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xnegunit32 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=18.3 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
-* 4:1 into a copy of the negr tail, 0.5 uA at code 7
-xnegmirror1 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnegmirror2 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnegmirror3 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnegmirror4 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnegcopy vng negsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvngdiode vng vng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2:1 mirror into the vng diode, 1 uA at code 7
+* Units of W 1 L 16 run at gm/ID near 4, and eight against four hold the
+* ratio to 0.6% at one sigma. The diode side drops up to 1.4 V (ss_cold,
+* code 15), which still leaves the summing units 0.2 V above vdsat.
+xnegmirror1 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnegmirror2 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnegmirror3 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnegmirror4 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnegmirror5 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnegmirror6 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnegmirror7 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnegmirror8 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnegcopy1 vng negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnegcopy2 vng negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnegcopy3 vng negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnegcopy4 vng negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vng diode, two units of the negr tail's length
+* The line carries about 1.3 pF of tail gates, and the second unit halves its
+* time constant to about 0.2 us, so test entry disturbs it only briefly.
+xvngdiode1 vng vng vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvngdiode2 vng vng vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_core
 
 .subckt bias vdd vss vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng
