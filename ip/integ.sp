@@ -18,9 +18,24 @@ xclampp outp outp outn outn sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7
 xclampn outn outn outp outp sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * C2 array: two floating halves in antiparallel, so both outputs see the same
-* bottom plate, and a grounded part that sets the common-mode loop's dominant pole
-xcfloatp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.561 l=23.561
-xcfloatn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.561 l=23.561
-xcgroundp outp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcgroundn outn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* bottom plate, and a grounded part that sets the common-mode loop's dominant pole.
+* Drawn as units in common centroid: six 9.53 um units a half give the
+* 23.561 um square of the first cut and two 7.025 um units a side the 10 um
+* square, both with the kit's edge term at typical.
+xcfloatp1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp2 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp3 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp4 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp5 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp6 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn1 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn2 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn3 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn4 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn5 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn6 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcgroundp1 outp vss sky130_fd_pr__cap_mim_m3_1 w=7.025 l=7.025
+xcgroundp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=7.025 l=7.025
+xcgroundn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=7.025 l=7.025
+xcgroundn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=7.025 l=7.025
 .ends integ

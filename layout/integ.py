@@ -1,0 +1,697 @@
+"""Draw the integ cell of ip/integ.sp for SKY130 with gdstk.
+
+Devices sit in horizontal bands. Every device terminal leaves its band as a
+vertical stub (met1 for transistors and resistors, met3 for MIM units) and lands
+on a horizontal track of its net (met2, or met4 in the MIM array) in the channel
+above or below the band. Each track runs left to the spine, a set of met3
+columns (one a net) that joins the channels and carries the port labels.
+"""
+
+import math
+import sys
+from collections import OrderedDict
+
+import gdstk
+
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "rpm": (86, 20),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# diffusion column beside a gate: licon 0.17 with 0.06 on each side
+COLUMN = 0.29
+TRACK_PITCH = 0.5
+TRACK_WIDTH = 0.28
+SPINE_PITCH = 0.8
+SPINE_WIDTH = 0.4
+MIM_TRACK_PITCH = 0.9
+MIM_TRACK_WIDTH = 0.4
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Canvas:
+    def __init__(self, name):
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        layer_number, datatype = LAYERS[layer]
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number, datatype=datatype))
+
+    def label(self, layer, text, x, y):
+        layer_number, texttype = TEXT[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer_number, texttype=texttype))
+
+    def moved(self, shapes_from, dx, dy):
+        for polygon in shapes_from.polygons:
+            self.cell.add(polygon.copy().translate(dx, dy))
+
+    def bbox(self):
+        return self.cell.bounding_box()
+
+
+class Terminal:
+    """One stub that leaves a band: its net, x, the y where it starts and its direction."""
+
+    def __init__(self, net, x, y, side, width, layer=None):
+        self.net, self.x, self.y, self.side, self.width = net, x, y, side, width
+        self.layer = layer
+
+
+def spread(count, pitch, size, low, high):
+    """Centres of count cuts of size at pitch, centred in [low, high]."""
+    span = (count - 1) * pitch + size
+    start = snap((low + high - span) / 2) + size / 2
+    return [start + index * pitch for index in range(count)]
+
+
+def cuts_in(low, high, size, pitch, inset):
+    count = max(1, int((high - low - 2 * inset - size) / pitch + 1e-6) + 1)
+    return spread(count, pitch, size, low, high)
+
+
+# contacts and straps
+
+def licon_column(canvas, x, y0, y1):
+    """Licons, li and mcons up a diffusion column centred on x; returns the met1 span."""
+    centres = cuts_in(y0, y1, 0.17, 0.34, 0.06)
+    for y in centres:
+        canvas.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    li_low, li_high = centres[0] - 0.165, centres[-1] + 0.165
+    canvas.rect("li", x - 0.085, li_low, x + 0.085, li_high)
+    mcons = cuts_in(li_low, li_high, 0.17, 0.36, 0.03)
+    for y in mcons:
+        canvas.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    return mcons[0] - 0.145, mcons[-1] + 0.145
+
+
+def via1_pad(canvas, x, y):
+    canvas.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    canvas.rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via2_pad(canvas, x, y):
+    canvas.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    canvas.rect("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+
+
+def via3_pad(canvas, x, y):
+    canvas.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    canvas.rect("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    canvas.rect("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+# devices
+
+def strip(canvas, x0, y0, width, length, columns, gates, kind):
+    """A diffusion strip of fingers with shared columns.
+
+    columns: (net, side) for each source/drain column, side "up" or "down";
+    gates: the gate net of each finger, contacted above the strip.
+    kind: nfet, nfet_lvt, pfet or pfet_lvt. Returns the terminals and the right edge.
+    """
+    fingers = len(gates)
+    assert len(columns) == fingers + 1
+    pitch = length + COLUMN
+    x1 = x0 + fingers * pitch + COLUMN
+    y1 = y0 + width
+    canvas.rect("diff", x0, y0, x1, y1)
+    implant = "psdm" if kind.startswith("pfet") else "nsdm"
+    canvas.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if kind.endswith("lvt"):
+        canvas.rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+    terminals = []
+    # a gate contact keeps 0.235 from p+ diffusion (licon.9 with psdm.5a)
+    contact_low = y1 + 0.235
+    contact_high = contact_low + 0.17
+    canvas.rect("npc", x0, y1 + 0.09, x1, contact_high + 0.1)
+    for index, net in enumerate(gates):
+        gx = x0 + COLUMN + index * pitch
+        centre = gx + length / 2
+        canvas.rect("poly", gx, y0 - 0.13, gx + length, contact_high + 0.08)
+        canvas.rect("licon", centre - 0.085, contact_low, centre + 0.085, contact_high)
+        canvas.rect("li", centre - 0.085, contact_low - 0.08, centre + 0.085, contact_high + 0.08)
+        canvas.rect("mcon", centre - 0.085, contact_low, centre + 0.085, contact_high)
+        canvas.rect("met1", centre - 0.115, contact_low - 0.06, centre + 0.115, contact_high + 0.06)
+        terminals.append(Terminal(net, centre, contact_low - 0.06, "up", 0.23))
+
+    for index, (net, side) in enumerate(columns):
+        cx = x0 + COLUMN / 2 + index * pitch
+        low, high = licon_column(canvas, cx, y0, y1)
+        canvas.rect("met1", cx - 0.115, low, cx + 0.115, high)
+        terminals.append(Terminal(net, cx, high if side == "up" else low, side, 0.23))
+    return terminals, x1
+
+
+def resistor(canvas, x0, y0, width, length, net_a, net_b):
+    """A straight res_high_po: net_a's head at the bottom, net_b's at the top.
+
+    Each head carries licon slots of 0.19 by 2.0 across its width. Returns terminals and right edge."""
+    head = 2.08
+    bottom_body = y0 + head
+    top_body = bottom_body + length
+    x1 = x0 + width
+    canvas.rect("rpm", x0 - 0.46, y0 - 0.2, x1 + 0.46, top_body + head + 0.2)
+    canvas.rect("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, top_body + head + 0.11)
+    canvas.rect("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, top_body + head + 0.095)
+    canvas.rect("poly", x0, y0, x1, top_body + head)
+    canvas.rect("polyres", x0, bottom_body, x1, top_body)
+    slots = cuts_in(x0, x1, 0.19, 0.38, 0.08)
+    terminals = []
+    for low, high, net, side in ((y0 + 0.08, bottom_body, net_a, "down"),
+                                 (top_body, top_body + head - 0.08, net_b, "up")):
+        for x in slots:
+            canvas.rect("licon", x - 0.095, low, x + 0.095, high)
+        canvas.rect("li", x0, low - 0.08, x1, high + 0.08)
+        mcons = cuts_in(low, high, 0.17, 0.36, 0.1)
+        stubs = cuts_in(x0, x1, 0.17, 0.6, 0.04)
+        for x in stubs:
+            for y in mcons:
+                canvas.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+            canvas.rect("met1", x - 0.125, mcons[0] - 0.145, x + 0.125, mcons[-1] + 0.145)
+            start = mcons[0] - 0.145 if side == "down" else mcons[-1] + 0.145
+            terminals.append(Terminal(net, x, start, side, 0.25))
+    return terminals, x1
+
+
+def tap_row(canvas, x0, x1, y, net, well):
+    """A substrate (well="p") or n-well (well="n") tap row with li along it.
+
+    Its terminal leaves from the left end, downwards."""
+    height = 0.41
+    canvas.rect("tap", x0, y, x1, y + height)
+    canvas.rect("psdm" if well == "p" else "nsdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + height + 0.125)
+    canvas.rect("li", x0, y + 0.04, x1, y + height - 0.04)
+    for x in cuts_in(x0, x1, 0.17, 0.51, 0.06):
+        canvas.rect("licon", x - 0.085, y + 0.12, x + 0.085, y + 0.29)
+    for x in cuts_in(x0, x0 + 0.8, 0.17, 0.36, 0.06):
+        canvas.rect("mcon", x - 0.085, y + 0.12, x + 0.085, y + 0.29)
+    canvas.rect("met1", x0 + 0.03, y + 0.06, x0 + 0.77, y + 0.35)
+    return Terminal(net, x0 + 0.3, y + 0.06, "down", 0.26)
+
+
+def mim_unit(canvas, x0, y0, size, vias=True):
+    """A cap_mim_m3_1 unit of size by size: met3 plate, capm and the top's via3 grid.
+
+    Returns the plate's outline; the caller draws met4 over the top plate."""
+    margin = 0.2
+    canvas.rect("met3", x0 - margin, y0 - margin, x0 + size + margin, y0 + size + margin)
+    canvas.rect("capm", x0, y0, x0 + size, y0 + size)
+    if vias:
+        for y in cuts_in(y0, y0 + size, 0.2, 0.8, 0.2):
+            for x in cuts_in(x0, x0 + size, 0.2, 0.8, 0.2):
+                canvas.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    return x0 - margin, y0 - margin, x0 + size + margin, y0 + size + margin
+
+
+def mim_row(canvas, x0, slot, gap, units, top=None):
+    """A row of MIM units in slots of slot um, each unit centred in its slot.
+
+    units: (size, top net, bottom net). With top set, one met4 strap covers the
+    row's top plates; otherwise each unit gets a met4 tab up to its own track.
+    Bottom plates leave by met3 tabs downwards. Returns terminals and right edge."""
+    terminals = []
+    x = x0
+    for size, top_net, bottom_net in units:
+        inset = (slot - size) / 2
+        left, low, right, high = mim_unit(canvas, x + inset, inset, size)
+        tab = x + slot / 2
+        terminals.append(Terminal(bottom_net, tab, low, "down", 0.4))
+        if top is None:
+            canvas.rect("met4", x + inset, inset, x + inset + size, inset + size)
+            terminals.append(Terminal(top_net, x + inset + 0.5, inset + size, "up", 0.4, "met4"))
+        x += slot + gap
+    right = x - gap
+    if top is not None:
+        canvas.rect("met4", x0 - 0.2, 0, right + 0.2, slot)
+    return terminals, right
+
+
+def clamp_pair(canvas, x0, fingers, width, length, outp, outn, vdd):
+    """The soft clamp: two LVT diodes, each in its own p-well over one deep n-well.
+
+    Each well's body is its device's source, so each island has its own tap."""
+    pitch = length + COLUMN
+    strip_length = fingers * pitch + COLUMN
+    island = strip_length + 2.0
+    divider = 2.0
+    terminals = []
+    holes = []
+    x = x0 + 1.6
+    for gate, other in ((outp, outn), (outn, outp)):
+        columns = [(other if index % 2 == 0 else gate, "down" if index % 2 == 0 else "up")
+                   for index in range(fingers + 1)]
+        found, right = strip(canvas, x + 2.0, 0, width, length, columns, [gate] * fingers, "nfet_lvt")
+        terminals += found
+        terminals.append(tap_row(canvas, x, right, -0.9, other, "p"))
+        holes.append((x - 0.5, -1.4, right + 0.5, width + 0.5))
+        x = right + 0.5 + divider + 0.5
+    left = holes[0][0]
+    right = holes[-1][2]
+    low, high = -1.4, width + 0.5
+    canvas.rect("dnwell", left - 1.03, low - 1.03 - 0.8, right + 1.03, high + 1.03)
+    # the ring: the deep n-well's edge, the divider and a strip below for the n-tap
+    outer = (left - 1.43, low - 1.43 - 0.8 - 0.6, right + 1.43, high + 1.43)
+    canvas.rect("nwell", outer[0], outer[1], left, outer[3])
+    canvas.rect("nwell", right, outer[1], outer[2], outer[3])
+    canvas.rect("nwell", outer[0], high, outer[2], outer[3])
+    canvas.rect("nwell", outer[0], outer[1], outer[2], low)
+    canvas.rect("nwell", holes[0][2], low, holes[1][0], high)
+    terminals.append(tap_row(canvas, outer[0] + 0.6, outer[2] - 0.6, low - 1.43 - 0.2, vdd, "n"))
+    return terminals, outer[2]
+
+
+# channels, spine and bands
+
+class Channel:
+    """Horizontal tracks of the nets whose stubs enter from one side."""
+
+    def __init__(self, terminals, side, upper):
+        self.terminals = terminals
+        self.side = side
+        self.upper = upper
+        self.nets = list(OrderedDict.fromkeys(t.net for t in terminals))
+        pitch = MIM_TRACK_PITCH if upper else TRACK_PITCH
+        self.height = (len(self.nets) + 1) * pitch + (3.0 if upper else 0.4)
+        self.y0 = None
+
+    def track_y(self, net):
+        pitch = MIM_TRACK_PITCH if self.upper else TRACK_PITCH
+        index = self.nets.index(net)
+        margin = 1.5 if self.upper else 0.4
+        # tracks nearest the band take the nets listed first
+        if self.side == "down":
+            return self.y0 + self.height - margin - (index + 0.5) * pitch
+        return self.y0 + margin + (index + 0.5) * pitch
+
+    def draw_stubs(self, canvas):
+        stub = "met3" if self.upper else "met1"
+        landed = {}
+        for terminal in self.terminals:
+            y = self.track_y(terminal.net)
+            half = terminal.width / 2
+            if terminal.layer == "met4":
+                canvas.rect("met4", terminal.x - half, terminal.y, terminal.x + half, y)
+            elif self.upper:
+                canvas.rect(stub, terminal.x - half, terminal.y, terminal.x + half, y)
+                via3_pad(canvas, terminal.x, y)
+            else:
+                canvas.rect(stub, terminal.x - half, terminal.y, terminal.x + half, y)
+                via1_pad(canvas, terminal.x, y)
+            landed.setdefault(terminal.net, []).append(terminal.x)
+        # close gaps under DRC spacing between neighbouring pads of one net
+        for net, xs in landed.items():
+            xs.sort()
+            y = self.track_y(net)
+            for left, right in zip(xs, xs[1:]):
+                if right - left < 0.7:
+                    layer = "met3" if self.upper else "met1"
+                    half = 0.2 if self.upper else 0.16
+                    canvas.rect(layer, left, y - half, right, y + half)
+        self.landed = landed
+
+    def draw_tracks(self, canvas, spine):
+        for net in self.nets:
+            y = self.track_y(net)
+            xs = self.landed[net]
+            left = spine.x(net) if net in spine.columns else min(xs)
+            right = max(xs)
+            if self.upper:
+                half = MIM_TRACK_WIDTH / 2
+                canvas.rect("met4", left - half, y - half, right + half, y + half)
+                if net in spine.columns:
+                    via3_pad(canvas, left, y)
+            else:
+                half = TRACK_WIDTH / 2
+                canvas.rect("met2", left - 0.2, y - half, right + 0.2, y + half)
+                if net in spine.columns:
+                    via2_pad(canvas, left, y)
+            spine.reach(net, y)
+
+
+class Spine:
+    def __init__(self, nets, right):
+        self.columns = OrderedDict()
+        for index, net in enumerate(nets):
+            self.columns[net] = right - (index + 0.5) * SPINE_PITCH
+        self.span = {}
+
+    def x(self, net):
+        return self.columns[net]
+
+    def reach(self, net, y):
+        low, high = self.span.get(net, (y, y))
+        self.span[net] = (min(low, y), max(high, y))
+
+    def draw(self, canvas, ports):
+        for net, x in self.columns.items():
+            low, high = self.span[net]
+            half = SPINE_WIDTH / 2
+            canvas.rect("met3", x - half, low - 0.3, x + half, high + 0.3)
+            if net in ports:
+                canvas.label("met3", net, x, (low + high) / 2)
+
+
+class Band:
+    """Devices drawn at y = 0 in a scratch cell, later moved over their channel."""
+
+    def __init__(self, name):
+        self.canvas = Canvas(name)
+        self.terminals = []
+        self.x = 0.0
+
+    def add(self, terminals, right, gap=1.0):
+        self.terminals += terminals
+        self.x = right + gap
+
+
+class Floor:
+    """Stacks bands and channels bottom-up from (x, y)."""
+
+    def __init__(self, canvas, x=0.0, y=0.0):
+        self.canvas = canvas
+        self.x = snap(x)
+        self.y = snap(y)
+        self.channels = []
+        self.straps = []
+
+    def place(self, band, upper=False):
+        low, high = band_extent(band)
+        down = [t for t in band.terminals if t.side == "down"]
+        up = [t for t in band.terminals if t.side == "up"]
+        below = Channel(down, "down", upper)
+        below.y0 = self.y
+        dy = snap(self.y + below.height - low)
+        self.canvas.moved(band.canvas.cell, self.x, dy)
+        for terminal in band.terminals:
+            terminal.y += dy
+            terminal.x += self.x
+        above = Channel(up, "up", upper)
+        above.y0 = high + dy
+        self.y = above.y0 + above.height
+        for channel in (below, above):
+            if channel.terminals:
+                channel.draw_stubs(self.canvas)
+                self.channels.append(channel)
+        return dy
+
+    def finish(self, ports, spine_right=-1.5):
+        return finish(self.canvas, [self], ports, spine_right)
+
+
+def finish(canvas, floors, ports, spine_right=-1.5):
+    """Draws every floor's tracks and straps and the spine that joins them."""
+    channels = [channel for floor in floors for channel in floor.channels]
+    straps = [strap for floor in floors for strap in floor.straps]
+    seen = {}
+    for channel in channels:
+        for net in channel.nets:
+            seen[net] = seen.get(net, 0) + 1
+    for net, _, _ in straps:
+        seen[net] = seen.get(net, 0) + 2
+    shared = [net for net in seen if seen[net] > 1 or net in ports]
+    spine = Spine(shared, spine_right)
+    for channel in channels:
+        channel.draw_tracks(canvas, spine)
+    for net, y, right in straps:
+        canvas.rect("met4", spine.x(net) - 0.2, y - 0.2, right, y + 0.2)
+        via3_pad(canvas, spine.x(net), y)
+        spine.reach(net, y)
+    spine.draw(canvas, ports)
+    return spine
+
+
+def band_extent(band):
+    box = band.canvas.cell.bounding_box()
+    return box[0][1], box[1][1]
+
+
+# sizes from ip/integ.sp, ip/ota.sp, ip/ota_group.sp, ip/negr.sp and ip/cmfb.sp
+
+PORTS = ["outp", "outn", "inp", "inn", "vdd", "vss", "vref", "tn0", "tn1", "tn2", "tn4", "tn8",
+         "lp0", "lp1", "lp2", "lp4", "lp8", "vcp", "vng", "lc", "tcm"]
+
+# trim groups: name suffix, slices, load share
+GROUPS = {"0": (17, 0.7176), "1": (1, 1.0), "2": (2, 1.0), "4": (4, 1.0), "8": (8, 1.0)}
+
+# one half of the row of slices, mirrored into the other half about the cell's axis;
+# the base group takes the odd slice beside the one-slice group at the centre
+HALF = ["0", "8", "0", "4", "0", "8", "0", "2", "0", "8", "0", "4", "0", "8", "0", "1"]
+ORDER = HALF + ["0"] + HALF[-2::-1]
+
+# degeneration of each group as one resistor, as in ota_group.sp, split into two
+# equal halves either side of the axis where it is wide enough; (width, length, halves)
+DEGENERATION = {"0": (5.865, 47.5, 2), "8": (2.76, 47.5, 2), "4": (1.38, 47.5, 2),
+                "2": (0.69, 47.5, 1), "1": (0.35, 48.19, 1)}
+DEGENERATION_ORDER = ["0", "8", "4", "2", "1", "4", "8", "0"]
+
+
+# OTA slice: tail, pair with its degeneration, cascode and load, one column of the row
+
+TAIL = dict(width=4.0, length=2.0)
+PAIR = dict(width=2.4, length=1.0)
+CASCODE = dict(width=3.0, length=0.5)
+LOAD_LENGTH = 0.5
+SLICE_PITCH = 6.0
+
+
+def centred(band_x, content):
+    return band_x + (SLICE_PITCH - content) / 2
+
+
+def ota_slice(bands, x, group, mirrored):
+    """Draws one unit slice of trim group into the four OTA bands at column x.
+
+    A mirrored slice swaps its p and n sides, so the row is symmetric about the axis."""
+    tails, pairs, cascodes, loads = bands
+    slices, share = GROUPS[group]
+    sp, sn, cp, cn = "sp" + group, "sn" + group, "cp" + group, "cn" + group
+    sides = [(sp, sn, "inp", "inn", "outn", "outp", cp, cn)]
+    if mirrored:
+        sides = [(sn, sp, "inn", "inp", "outp", "outn", cn, cp)]
+    first, second, gate_a, gate_b, drain_a, drain_b, load_a, load_b = sides[0]
+
+    # split tails sharing the ground column
+    length = 2 * TAIL["length"] + 3 * COLUMN
+    found, right = strip(tails.canvas, centred(x, length), 0, TAIL["width"], TAIL["length"],
+                         [(first, "up"), ("vss", "down"), (second, "up")], ["tn" + group] * 2, "nfet")
+    tails.add(found, right)
+
+    # pair halves, each on its own source
+    pair_length = PAIR["length"] + 2 * COLUMN
+    gap = 1.0
+    left = centred(x, 2 * pair_length + gap)
+    found, right = strip(pairs.canvas, left, 0, PAIR["width"], PAIR["length"],
+                         [(first, "down"), (drain_a, "up")], [gate_a], "nfet_lvt")
+    pairs.add(found, right)
+    found, right = strip(pairs.canvas, right + gap, 0, PAIR["width"], PAIR["length"],
+                         [(drain_b, "up"), (second, "down")], [gate_b], "nfet_lvt")
+    pairs.add(found, right)
+
+    # LVT cascodes, one strip a side
+    casc_length = CASCODE["length"] + 2 * COLUMN
+    left = centred(x, 2 * casc_length + 1.0)
+    found, right = strip(cascodes.canvas, left, 0, CASCODE["width"], CASCODE["length"],
+                         [(drain_a, "down"), (load_a, "up")], ["vcp"], "pfet_lvt")
+    cascodes.add(found, right)
+    found, right = strip(cascodes.canvas, right + 1.0, 0, CASCODE["width"], CASCODE["length"],
+                         [(load_b, "up"), (drain_b, "down")], ["vcp"], "pfet_lvt")
+    cascodes.add(found, right)
+
+    # fixed loads sharing the supply column; the base group's are narrower by its load share
+    width = snap(3.0 * share)
+    length = 2 * LOAD_LENGTH + 3 * COLUMN
+    found, right = strip(loads.canvas, centred(x, length), 0, width, LOAD_LENGTH,
+                         [(load_a, "down"), ("vdd", "up"), (load_b, "down")], ["lp" + group] * 2, "pfet")
+    loads.add(found, right)
+
+
+def share_slice(bands, x, mirrored):
+    """One of four columns of the common-mode share (4.8 slices of load, 14.4 um a side)."""
+    _, _, cascodes, loads = bands
+    width = 3.6
+    a, b = ("cps", "cns") if not mirrored else ("cns", "cps")
+    drain_a, drain_b = ("outn", "outp") if not mirrored else ("outp", "outn")
+    casc_length = CASCODE["length"] + 2 * COLUMN
+    left = centred(x, 2 * casc_length + 1.0)
+    found, right = strip(cascodes.canvas, left, 0, width, CASCODE["length"],
+                         [(drain_a, "down"), (a, "up")], ["vcp"], "pfet_lvt")
+    cascodes.add(found, right)
+    found, right = strip(cascodes.canvas, right + 1.0, 0, width, CASCODE["length"],
+                         [(b, "up"), (drain_b, "down")], ["vcp"], "pfet_lvt")
+    cascodes.add(found, right)
+    length = 2 * LOAD_LENGTH + 3 * COLUMN
+    found, right = strip(loads.canvas, centred(x, length), 0, width, LOAD_LENGTH,
+                         [(a, "down"), ("vdd", "up"), (b, "down")], ["lc"] * 2, "pfet")
+    loads.add(found, right)
+
+
+def well_and_taps(band, well, right, top):
+    """Tap row under the band's devices, and the n-well over a p band."""
+    band.terminals.append(tap_row(band.canvas, 0, right, -0.9, "vss" if well == "p" else "vdd", well))
+    if well == "n":
+        band.canvas.rect("nwell", -0.18, -1.08, right + 0.18, top + 0.18)
+
+
+def ota(floor):
+    bands = [Band(name) for name in ("tails", "pairs", "cascodes", "loads")]
+    start = 2.0
+    columns = ["share", "share"] + ORDER + ["share", "share"]
+    for index, group in enumerate(columns):
+        x = start + index * SLICE_PITCH
+        mirrored = index >= len(columns) // 2
+        if group == "share":
+            share_slice(bands, x, mirrored)
+        else:
+            ota_slice(bands, x, group, mirrored)
+    right = start + len(columns) * SLICE_PITCH
+    for band, well, top in zip(bands, "ppnn", (TAIL["width"], PAIR["width"], 3.6, 3.6)):
+        well_and_taps(band, well, right, top)
+        floor.place(band)
+    return right
+
+
+# negative-resistance unit and common-mode loop, mirrored about the axis of their bands
+
+def support(floor, width):
+    """The negr unit and the cmfb's devices in four bands of the given width."""
+    def row(name, parts, kind):
+        band = Band(name)
+        gap = 0.9 if kind == "res" else 1.5
+        total = sum(part[0] for part in parts) + gap * (len(parts) - 1)
+        x = snap((width - total) / 2)
+        top = 0
+        for extent, draw in parts:
+            found, right = draw(band.canvas, x)
+            band.add(found, right)
+            x = right + gap
+            top = max(top, extent)
+        return band
+
+    def fet(w, l, columns, gates, kind):
+        extent = len(gates) * (l + COLUMN) + COLUMN
+        return extent, lambda canvas, x: strip(canvas, x, 0, w, l, columns, gates, kind)
+
+    def poly(width, length, a, b):
+        return width, lambda canvas, x: resistor(canvas, x, 0.2, width, length, a, b)
+
+    bands = []
+    # degeneration of the five groups, with the cmfb's sense resistors outside
+    parts = [poly(0.35, 50, "fp", "mid")]
+    for group in DEGENERATION_ORDER:
+        total_width, length, halves = DEGENERATION[group]
+        parts.append(poly(snap(total_width / halves), length, "sp" + group, "sn" + group))
+    parts.append(poly(0.35, 50, "fn", "mid"))
+    bands.append((row("degeneration", parts, "res"), "p", 0))
+    # sinks, the error current mirror and the negr tail
+    bands.append((row("support_n", [
+        fet(4, 2, [("fr", "up"), ("vss", "down")], ["tcm"], "nfet"),
+        fet(2, 1, [("esense", "up"), ("vss", "down"), ("lc", "up")], ["esense", "esense"], "nfet"),
+        fet(4, 2, [("fp", "up"), ("vss", "down"), ("pbias", "up"), ("vss", "down"), ("fn", "up")],
+            ["tcm"] * 4, "nfet"),
+        fet(1.13, 4, [("src", "up"), ("vss", "down")], ["vng"], "nfet"),
+    ], "nfet"), "p", 4))
+    # followers, the negr cross pair and the sense resistors
+    bands.append((row("support_lvt", [
+        fet(2, 0.5, [("fr", "down"), ("vdd", "up")], ["vref"], "nfet_lvt"),
+        fet(2, 0.5, [("fp", "down"), ("vdd", "up"), ("fn", "down")], ["outp", "outn"], "nfet_lvt"),
+        fet(1, 1, [("outp", "up"), ("src", "down"), ("outn", "up")], ["outn", "outp"], "nfet_lvt"),
+    ], "nfet_lvt"), "p", 2))
+    # error tail, its bias diode and the share master
+    bands.append((row("support_p", [
+        fet(4, 1, [("esrc", "down"), ("vdd", "up"), ("pbias", "down")], ["pbias", "pbias"], "pfet"),
+        fet(3, 0.5, [("mcas", "down"), ("vdd", "up")], ["lc"], "pfet"),
+    ], "pfet"), "n", 4))
+    # error pair and the master's cascode
+    bands.append((row("support_plvt", [
+        fet(2, 1, [("esense", "up"), ("esrc", "down"), ("vss", "up")], ["mid", "fr"], "pfet_lvt"),
+        fet(3, 0.5, [("lc", "up"), ("mcas", "down")], ["vcp"], "pfet_lvt"),
+    ], "pfet_lvt"), "n", 3))
+    for band, well, top in bands:
+        well_and_taps(band, well, width, top)
+        floor.place(band)
+
+
+def clamp(floor):
+    band = Band("clamp")
+    found, right = clamp_pair(band.canvas, 0, 10, 3.0, 0.5, "outp", "outn", "vdd")
+    band.add(found, right)
+    floor.place(band)
+    return right
+
+
+# C2 array: float halves A (top outp) and B (top outn), grounded parts G and H,
+# in a 4 by 4 common centroid with a ring of shorted dummies tied to vss
+
+FLOAT_UNIT = 9.53     # six units a half match 23.561 square with the kit's 0.15 um edge term
+GROUND_UNIT = 7.025   # two units a side match 10 square
+SLOT = FLOAT_UNIT
+SLOT_GAP = 1.8
+CORE = ["AGAA", "BBHB", "BHBB", "AAGA"]
+UNITS = {"A": (FLOAT_UNIT, "outp", "outn"), "B": (FLOAT_UNIT, "outn", "outp"),
+         "G": (GROUND_UNIT, "outp", "vss"), "H": (GROUND_UNIT, "outn", "vss")}
+
+
+def c2_array(floor):
+    rows = [("vss", [(FLOAT_UNIT, "vss", "vss")] * 6)]
+    for pattern in CORE:
+        net = UNITS[pattern[0]][1]
+        units = [UNITS[key] for key in pattern]
+        rows.append((net, [(FLOAT_UNIT, net, net)] + units + [(FLOAT_UNIT, net, net)]))
+    rows.append(("vss", [(FLOAT_UNIT, "vss", "vss")] * 6))
+    for index, (net, units) in enumerate(rows):
+        band = Band("c2_%d" % index)
+        found, right = mim_row(band.canvas, 0, SLOT, SLOT_GAP, units, top=net)
+        band.add(found, right)
+        dy = floor.place(band, upper=True)
+        floor.straps.append((net, dy + SLOT / 2, floor.x))
+    return right
+
+
+def small_caps(floor):
+    """Neutralization caps of the OTA and the cmfb's sense bypass, each top to its own track."""
+    band = Band("small_caps")
+    units = [(3.2, "inp", "outp"), (3.2, "inn", "outn"), (4.0, "fp", "mid"), (4.0, "fn", "mid")]
+    found, right = mim_row(band.canvas, 0, 5.0, 1.5, units)
+    band.add(found, right)
+    floor.place(band, upper=True)
+
+
+def draw(path):
+    canvas = Canvas("integ")
+    base = Floor(canvas)
+    width = ota(base)
+    axis = width / 2
+
+    support_width = 34.0
+    middle = Floor(canvas, x=axis - support_width / 2, y=base.y)
+    support(middle, support_width)
+    clamp_floor = Floor(canvas, x=axis - support_width / 2 + 3.0, y=middle.y)
+    clamp(clamp_floor)
+
+    array = Floor(canvas, x=axis + support_width / 2 + 6.0, y=base.y)
+    c2_array(array)
+    small_caps(array)
+
+    finish(canvas, [base, middle, clamp_floor, array], PORTS)
+    canvas.library.write_gds(path)
+    (x0, y0), (x1, y1) = canvas.bbox()
+    print("integ %.2f x %.2f um" % (x1 - x0, y1 - y0))
+
+
+if __name__ == "__main__":
+    draw(sys.argv[1] if len(sys.argv) > 1 else "build/integ.gds")
