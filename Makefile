@@ -2,8 +2,9 @@
 
 CONFIG := signoff/panflf.toml
 RUNS := build/signoff/panflf.sim.ac/spec/ac/tt
+PYTHON_EXE ?= python3
 
-.PHONY: response test pytest signoff prototype gmid crossings clean
+.PHONY: response test pytest signoff prototype gmid crossings layout clean
 
 # main job: the whole filter at typical, and its response plot
 response:
@@ -18,6 +19,12 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
+
+# the drawn integrator cell and its picture; signoff/integ.toml checks the GDS
+layout:
+	mkdir -p build
+	python3 layout/integ.py build/integ.gds
+	$(PYTHON_EXE) layout/snapshot.py build/integ.gds doc/integ_layout.png
 
 prototype:
 	python3 -m panflf.prototype

@@ -1,13 +1,5 @@
-"""Draw the integ cell of ip/integ.sp for SKY130 with gdstk.
+"""The integ cell of ip/integ.sp, drawn for sky130A with gdstk."""
 
-Devices sit in horizontal bands. Every device terminal leaves its band as a
-vertical stub (met1 for transistors and resistors, met3 for MIM units) and lands
-on a horizontal track of its net (met2, or met4 in the MIM array) in the channel
-above or below the band. Each track runs left to the spine, a set of met3
-columns (one a net) that joins the channels and carries the port labels.
-"""
-
-import math
 import sys
 from collections import OrderedDict
 
@@ -64,7 +56,6 @@ class Canvas:
 
 
 class Terminal:
-    """One stub that leaves a band: its net, x, the y where it starts and its direction."""
 
     def __init__(self, net, x, y, side, width, layer=None):
         self.net, self.x, self.y, self.side, self.width = net, x, y, side, width
@@ -72,7 +63,6 @@ class Terminal:
 
 
 def spread(count, pitch, size, low, high):
-    """Centres of count cuts of size at pitch, centred in [low, high]."""
     span = (count - 1) * pitch + size
     start = snap((low + high - span) / 2) + size / 2
     return [start + index * pitch for index in range(count)]
@@ -86,7 +76,6 @@ def cuts_in(low, high, size, pitch, inset):
 # contacts and straps
 
 def licon_column(canvas, x, y0, y1):
-    """Licons, li and mcons up a diffusion column centred on x; returns the met1 span."""
     centres = cuts_in(y0, y1, 0.17, 0.34, 0.06)
     for y in centres:
         canvas.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
@@ -117,12 +106,7 @@ def via3_pad(canvas, x, y):
 # devices
 
 def strip(canvas, x0, y0, width, length, columns, gates, kind):
-    """A diffusion strip of fingers with shared columns.
-
-    columns: (net, side) for each source/drain column, side "up" or "down";
-    gates: the gate net of each finger, contacted above the strip.
-    kind: nfet, nfet_lvt, pfet or pfet_lvt. Returns the terminals and the right edge.
-    """
+    """Fingers on one diffusion; columns are (net, "up" or "down"), one gate net a finger."""
     fingers = len(gates)
     assert len(columns) == fingers + 1
     pitch = length + COLUMN
@@ -140,9 +124,9 @@ def strip(canvas, x0, y0, width, length, columns, gates, kind):
     contact_high = contact_low + 0.17
     canvas.rect("npc", x0, y1 + 0.09, x1, contact_high + 0.1)
     for index, net in enumerate(gates):
-        gx = x0 + COLUMN + index * pitch
-        centre = gx + length / 2
-        canvas.rect("poly", gx, y0 - 0.13, gx + length, contact_high + 0.08)
+        gate_x = x0 + COLUMN + index * pitch
+        centre = gate_x + length / 2
+        canvas.rect("poly", gate_x, y0 - 0.13, gate_x + length, contact_high + 0.08)
         canvas.rect("licon", centre - 0.085, contact_low, centre + 0.085, contact_high)
         canvas.rect("li", centre - 0.085, contact_low - 0.08, centre + 0.085, contact_high + 0.08)
         canvas.rect("mcon", centre - 0.085, contact_low, centre + 0.085, contact_high)
@@ -150,17 +134,15 @@ def strip(canvas, x0, y0, width, length, columns, gates, kind):
         terminals.append(Terminal(net, centre, contact_low - 0.06, "up", 0.23))
 
     for index, (net, side) in enumerate(columns):
-        cx = x0 + COLUMN / 2 + index * pitch
-        low, high = licon_column(canvas, cx, y0, y1)
-        canvas.rect("met1", cx - 0.115, low, cx + 0.115, high)
-        terminals.append(Terminal(net, cx, high if side == "up" else low, side, 0.23))
+        centre = x0 + COLUMN / 2 + index * pitch
+        low, high = licon_column(canvas, centre, y0, y1)
+        canvas.rect("met1", centre - 0.115, low, centre + 0.115, high)
+        terminals.append(Terminal(net, centre, high if side == "up" else low, side, 0.23))
     return terminals, x1
 
 
 def resistor(canvas, x0, y0, width, length, net_a, net_b):
-    """A straight res_high_po: net_a's head at the bottom, net_b's at the top.
-
-    Each head carries licon slots of 0.19 by 2.0 across its width. Returns terminals and right edge."""
+    """A straight res_high_po, net_a's head at the bottom."""
     head = 2.08
     bottom_body = y0 + head
     top_body = bottom_body + length
@@ -189,9 +171,6 @@ def resistor(canvas, x0, y0, width, length, net_a, net_b):
 
 
 def tap_row(canvas, x0, x1, y, net, well):
-    """A substrate (well="p") or n-well (well="n") tap row with li along it.
-
-    Its terminal leaves from the left end, downwards."""
     height = 0.41
     canvas.rect("tap", x0, y, x1, y + height)
     canvas.rect("psdm" if well == "p" else "nsdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + height + 0.125)
@@ -204,50 +183,46 @@ def tap_row(canvas, x0, x1, y, net, well):
     return Terminal(net, x0 + 0.3, y + 0.06, "down", 0.26)
 
 
-def mim_unit(canvas, x0, y0, size, vias=True):
-    """A cap_mim_m3_1 unit of size by size: met3 plate, capm and the top's via3 grid.
-
-    Returns the plate's outline; the caller draws met4 over the top plate."""
+def mim_unit(canvas, x0, y0, size, band):
+    """A cap_mim_m3_1 unit whose top plate takes via3s only under its strap (band, in y)."""
     margin = 0.2
     canvas.rect("met3", x0 - margin, y0 - margin, x0 + size + margin, y0 + size + margin)
     canvas.rect("capm", x0, y0, x0 + size, y0 + size)
-    if vias:
-        for y in cuts_in(y0, y0 + size, 0.2, 0.8, 0.2):
-            for x in cuts_in(x0, x0 + size, 0.2, 0.8, 0.2):
-                canvas.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    low, high = max(band[0], y0), min(band[1], y0 + size)
+    for y in cuts_in(low, high, 0.2, 0.4, 0.2):
+        for x in cuts_in(x0, x0 + size, 0.2, 0.8, 0.2):
+            canvas.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     return x0 - margin, y0 - margin, x0 + size + margin, y0 + size + margin
 
 
 def mim_row(canvas, x0, slot, gap, units, top=None):
-    """A row of MIM units in slots of slot um, each unit centred in its slot.
-
-    units: (size, top net, bottom net). With top set, one met4 strap covers the
-    row's top plates; otherwise each unit gets a met4 tab up to its own track.
-    Bottom plates leave by met3 tabs downwards. Returns terminals and right edge."""
+    """MIM units (size, top net, bottom net) centred in slots; with top, one strap for the row."""
+    # Magic counts met4 over capm as met4-to-met3 coupling on top of the MIM
+    # device itself, so the top plates take a narrow strap, not a full cover.
+    strap = 1.2
     terminals = []
     x = x0
     for size, top_net, bottom_net in units:
-        inset = (slot - size) / 2
-        left, low, right, high = mim_unit(canvas, x + inset, inset, size)
+        inset = snap((slot - size) / 2)
+        if top is None:
+            band = (inset + size - strap, inset + size)
+        else:
+            band = (slot / 2 - strap / 2, slot / 2 + strap / 2)
+        _, low, _, _ = mim_unit(canvas, x + inset, inset, size, band)
         tab = x + slot / 2
         terminals.append(Terminal(bottom_net, tab, low, "down", 0.4))
         if top is None:
-            canvas.rect("met4", x + inset, inset, x + inset + size, inset + size)
-            terminals.append(Terminal(top_net, x + inset + 0.5, inset + size, "up", 0.4, "met4"))
+            canvas.rect("met4", x + inset, band[0], x + inset + size, band[1])
+            terminals.append(Terminal(top_net, x + inset + 0.5, band[1], "up", 0.4, "met4"))
         x += slot + gap
     right = x - gap
     if top is not None:
-        canvas.rect("met4", x0 - 0.2, 0, right + 0.2, slot)
+        canvas.rect("met4", x0 - 0.2, slot / 2 - strap / 2, right + 0.2, slot / 2 + strap / 2)
     return terminals, right
 
 
 def clamp_pair(canvas, x0, fingers, width, length, outp, outn, vdd):
-    """The soft clamp: two LVT diodes, each in its own p-well over one deep n-well.
-
-    Each well's body is its device's source, so each island has its own tap."""
-    pitch = length + COLUMN
-    strip_length = fingers * pitch + COLUMN
-    island = strip_length + 2.0
+    """Two LVT diodes, each in its own p-well (body on its source) over one deep n-well."""
     divider = 2.0
     terminals = []
     holes = []
@@ -276,15 +251,21 @@ def clamp_pair(canvas, x0, fingers, width, length, outp, outn, vdd):
 
 
 # channels, spine and bands
+#
+# Every terminal leaves its band as a vertical stub (met1, or met3 in the MIM
+# rows) and lands on its net's track (met2, or met4) in the channel beside the
+# band. Tracks meet the spine, one met3 column a net, which joins the channels.
 
 class Channel:
-    """Horizontal tracks of the nets whose stubs enter from one side."""
 
-    def __init__(self, terminals, side, upper):
+    def __init__(self, terminals, side, upper, order=(), shields=()):
         self.terminals = terminals
         self.side = side
         self.upper = upper
-        self.nets = list(OrderedDict.fromkeys(t.net for t in terminals))
+        nets = list(OrderedDict.fromkeys(t.net for t in terminals))
+        self.shields = [net for net in shields if net not in nets]
+        self.nets = [net for net in order if net in nets or net in self.shields]
+        self.nets += [net for net in nets if net not in self.nets]
         pitch = MIM_TRACK_PITCH if upper else TRACK_PITCH
         self.height = (len(self.nets) + 1) * pitch + (3.0 if upper else 0.4)
         self.y0 = None
@@ -313,7 +294,7 @@ class Channel:
                 canvas.rect(stub, terminal.x - half, terminal.y, terminal.x + half, y)
                 via1_pad(canvas, terminal.x, y)
             landed.setdefault(terminal.net, []).append(terminal.x)
-        # close gaps under DRC spacing between neighbouring pads of one net
+        # pads of one net closer than the metal spacing
         for net, xs in landed.items():
             xs.sort()
             y = self.track_y(net)
@@ -325,21 +306,24 @@ class Channel:
         self.landed = landed
 
     def draw_tracks(self, canvas, spine):
+        everywhere = [x for xs in self.landed.values() for x in xs]
         for net in self.nets:
             y = self.track_y(net)
-            xs = self.landed[net]
-            left = spine.x(net) if net in spine.columns else min(xs)
-            right = max(xs)
+            # shields land nowhere
+            xs = list(self.landed.get(net, [min(everywhere), max(everywhere)]))
+            if net in spine.columns:
+                xs.append(spine.x(net))
+            left, right = min(xs), max(xs)
             if self.upper:
                 half = MIM_TRACK_WIDTH / 2
                 canvas.rect("met4", left - half, y - half, right + half, y + half)
                 if net in spine.columns:
-                    via3_pad(canvas, left, y)
+                    via3_pad(canvas, spine.x(net), y)
             else:
                 half = TRACK_WIDTH / 2
                 canvas.rect("met2", left - 0.2, y - half, right + 0.2, y + half)
                 if net in spine.columns:
-                    via2_pad(canvas, left, y)
+                    via2_pad(canvas, spine.x(net), y)
             spine.reach(net, y)
 
 
@@ -372,15 +356,12 @@ class Band:
     def __init__(self, name):
         self.canvas = Canvas(name)
         self.terminals = []
-        self.x = 0.0
 
-    def add(self, terminals, right, gap=1.0):
+    def add(self, terminals):
         self.terminals += terminals
-        self.x = right + gap
 
 
 class Floor:
-    """Stacks bands and channels bottom-up from (x, y)."""
 
     def __init__(self, canvas, x=0.0, y=0.0):
         self.canvas = canvas
@@ -389,18 +370,19 @@ class Floor:
         self.channels = []
         self.straps = []
 
-    def place(self, band, upper=False):
+    def place(self, band, upper=False, below_order=(), above_order=(), shields=()):
+        """Band over its lower channel; an order lists nets from the band outwards."""
         low, high = band_extent(band)
         down = [t for t in band.terminals if t.side == "down"]
         up = [t for t in band.terminals if t.side == "up"]
-        below = Channel(down, "down", upper)
+        below = Channel(down, "down", upper, below_order, [n for n in shields if n in below_order])
         below.y0 = self.y
         dy = snap(self.y + below.height - low)
         self.canvas.moved(band.canvas.cell, self.x, dy)
         for terminal in band.terminals:
             terminal.y += dy
             terminal.x += self.x
-        above = Channel(up, "up", upper)
+        above = Channel(up, "up", upper, above_order, [n for n in shields if n in above_order])
         above.y0 = high + dy
         self.y = above.y0 + above.height
         for channel in (below, above):
@@ -409,12 +391,12 @@ class Floor:
                 self.channels.append(channel)
         return dy
 
-    def finish(self, ports, spine_right=-1.5):
-        return finish(self.canvas, [self], ports, spine_right)
+    def finish(self, ports, centre=-20.0):
+        return finish(self.canvas, [self], ports, centre)
 
 
-def finish(canvas, floors, ports, spine_right=-1.5):
-    """Draws every floor's tracks and straps and the spine that joins them."""
+def finish(canvas, floors, ports, centre, first=()):
+    """Tracks, straps and the spine centred on x = centre; first are its leftmost columns."""
     channels = [channel for floor in floors for channel in floor.channels]
     straps = [strap for floor in floors for strap in floor.straps]
     seen = {}
@@ -424,11 +406,12 @@ def finish(canvas, floors, ports, spine_right=-1.5):
     for net, _, _ in straps:
         seen[net] = seen.get(net, 0) + 2
     shared = [net for net in seen if seen[net] > 1 or net in ports]
-    spine = Spine(shared, spine_right)
+    shared = [net for net in first if net in shared] + [net for net in shared if net not in first]
+    spine = Spine(shared, snap(centre + len(shared) * SPINE_PITCH / 2))
     for channel in channels:
         channel.draw_tracks(canvas, spine)
-    for net, y, right in straps:
-        canvas.rect("met4", spine.x(net) - 0.2, y - 0.2, right, y + 0.2)
+    for net, y, end in straps:
+        canvas.rect("met4", spine.x(net) - 0.2, y - 0.2, end, y + 0.2)
         via3_pad(canvas, spine.x(net), y)
         spine.reach(net, y)
     spine.draw(canvas, ports)
@@ -460,7 +443,7 @@ DEGENERATION = {"0": (5.865, 47.5, 2), "8": (2.76, 47.5, 2), "4": (1.38, 47.5, 2
 DEGENERATION_ORDER = ["0", "8", "4", "2", "1", "4", "8", "0"]
 
 
-# OTA slice: tail, pair with its degeneration, cascode and load, one column of the row
+# OTA slice
 
 TAIL = dict(width=4.0, length=2.0)
 PAIR = dict(width=2.4, length=1.0)
@@ -474,9 +457,7 @@ def centred(band_x, content):
 
 
 def ota_slice(bands, x, group, mirrored):
-    """Draws one unit slice of trim group into the four OTA bands at column x.
-
-    A mirrored slice swaps its p and n sides, so the row is symmetric about the axis."""
+    """One unit slice of a trim group in the four OTA bands; mirrored swaps its sides."""
     tails, pairs, cascodes, loads = bands
     slices, share = GROUPS[group]
     sp, sn, cp, cn = "sp" + group, "sn" + group, "cp" + group, "cn" + group
@@ -485,63 +466,62 @@ def ota_slice(bands, x, group, mirrored):
         sides = [(sn, sp, "inn", "inp", "outp", "outn", cn, cp)]
     first, second, gate_a, gate_b, drain_a, drain_b, load_a, load_b = sides[0]
 
-    # split tails sharing the ground column
+    # split tails
     length = 2 * TAIL["length"] + 3 * COLUMN
     found, right = strip(tails.canvas, centred(x, length), 0, TAIL["width"], TAIL["length"],
                          [(first, "up"), ("vss", "down"), (second, "up")], ["tn" + group] * 2, "nfet")
-    tails.add(found, right)
+    tails.add(found)
 
-    # pair halves, each on its own source
+    # input pair
     pair_length = PAIR["length"] + 2 * COLUMN
     gap = 1.0
     left = centred(x, 2 * pair_length + gap)
     found, right = strip(pairs.canvas, left, 0, PAIR["width"], PAIR["length"],
                          [(first, "down"), (drain_a, "up")], [gate_a], "nfet_lvt")
-    pairs.add(found, right)
+    pairs.add(found)
     found, right = strip(pairs.canvas, right + gap, 0, PAIR["width"], PAIR["length"],
                          [(drain_b, "up"), (second, "down")], [gate_b], "nfet_lvt")
-    pairs.add(found, right)
+    pairs.add(found)
 
-    # LVT cascodes, one strip a side
-    casc_length = CASCODE["length"] + 2 * COLUMN
-    left = centred(x, 2 * casc_length + 1.0)
+    # cascodes
+    cascode_length = CASCODE["length"] + 2 * COLUMN
+    left = centred(x, 2 * cascode_length + 1.0)
     found, right = strip(cascodes.canvas, left, 0, CASCODE["width"], CASCODE["length"],
                          [(drain_a, "down"), (load_a, "up")], ["vcp"], "pfet_lvt")
-    cascodes.add(found, right)
+    cascodes.add(found)
     found, right = strip(cascodes.canvas, right + 1.0, 0, CASCODE["width"], CASCODE["length"],
                          [(load_b, "up"), (drain_b, "down")], ["vcp"], "pfet_lvt")
-    cascodes.add(found, right)
+    cascodes.add(found)
 
-    # fixed loads sharing the supply column; the base group's are narrower by its load share
+    # fixed loads, narrower by the load share
     width = snap(3.0 * share)
     length = 2 * LOAD_LENGTH + 3 * COLUMN
     found, right = strip(loads.canvas, centred(x, length), 0, width, LOAD_LENGTH,
                          [(load_a, "down"), ("vdd", "up"), (load_b, "down")], ["lp" + group] * 2, "pfet")
-    loads.add(found, right)
+    loads.add(found)
 
 
 def share_slice(bands, x, mirrored):
-    """One of four columns of the common-mode share (4.8 slices of load, 14.4 um a side)."""
+    """A quarter of the common-mode share: four columns give its 14.4 um a side."""
     _, _, cascodes, loads = bands
     width = 3.6
     a, b = ("cps", "cns") if not mirrored else ("cns", "cps")
     drain_a, drain_b = ("outn", "outp") if not mirrored else ("outp", "outn")
-    casc_length = CASCODE["length"] + 2 * COLUMN
-    left = centred(x, 2 * casc_length + 1.0)
+    cascode_length = CASCODE["length"] + 2 * COLUMN
+    left = centred(x, 2 * cascode_length + 1.0)
     found, right = strip(cascodes.canvas, left, 0, width, CASCODE["length"],
                          [(drain_a, "down"), (a, "up")], ["vcp"], "pfet_lvt")
-    cascodes.add(found, right)
+    cascodes.add(found)
     found, right = strip(cascodes.canvas, right + 1.0, 0, width, CASCODE["length"],
                          [(b, "up"), (drain_b, "down")], ["vcp"], "pfet_lvt")
-    cascodes.add(found, right)
+    cascodes.add(found)
     length = 2 * LOAD_LENGTH + 3 * COLUMN
     found, right = strip(loads.canvas, centred(x, length), 0, width, LOAD_LENGTH,
                          [(a, "down"), ("vdd", "up"), (b, "down")], ["lc"] * 2, "pfet")
-    loads.add(found, right)
+    loads.add(found)
 
 
 def well_and_taps(band, well, right, top):
-    """Tap row under the band's devices, and the n-well over a p band."""
     band.terminals.append(tap_row(band.canvas, 0, right, -0.9, "vss" if well == "p" else "vdd", well))
     if well == "n":
         band.canvas.rect("nwell", -0.18, -1.08, right + 0.18, top + 0.18)
@@ -559,83 +539,84 @@ def ota(floor):
         else:
             ota_slice(bands, x, group, mirrored)
     right = start + len(columns) * SLICE_PITCH
+    # the inputs' tracks are kept off the outputs' by a grounded one, since their
+    # coupling adds to the pair's gate-drain feedthrough that the neutralization cancels
+    orders = {"pairs": dict(above_order=["inp", "vss", "outp", "outn", "vdd", "inn"], shields=["vss", "vdd"]),
+              "cascodes": dict(below_order=["outp", "outn"])}
     for band, well, top in zip(bands, "ppnn", (TAIL["width"], PAIR["width"], 3.6, 3.6)):
         well_and_taps(band, well, right, top)
-        floor.place(band)
+        floor.place(band, **orders.get(band.canvas.cell.name, {}))
     return right
 
 
-# negative-resistance unit and common-mode loop, mirrored about the axis of their bands
+# negr unit, cmfb and degeneration, centred on the axis
 
 def support(floor, width):
-    """The negr unit and the cmfb's devices in four bands of the given width."""
-    def row(name, parts, kind):
+    def row(name, parts, gap=1.5):
         band = Band(name)
-        gap = 0.9 if kind == "res" else 1.5
         total = sum(part[0] for part in parts) + gap * (len(parts) - 1)
         x = snap((width - total) / 2)
-        top = 0
-        for extent, draw in parts:
+        for _, draw in parts:
             found, right = draw(band.canvas, x)
-            band.add(found, right)
+            band.add(found)
             x = right + gap
-            top = max(top, extent)
         return band
 
     def fet(w, l, columns, gates, kind):
         extent = len(gates) * (l + COLUMN) + COLUMN
         return extent, lambda canvas, x: strip(canvas, x, 0, w, l, columns, gates, kind)
 
-    def poly(width, length, a, b):
-        return width, lambda canvas, x: resistor(canvas, x, 0.2, width, length, a, b)
+    def poly(resistor_width, length, a, b):
+        return resistor_width, lambda canvas, x: resistor(canvas, x, 0.2, resistor_width, length, a, b)
 
     bands = []
-    # degeneration of the five groups, with the cmfb's sense resistors outside
+    # degeneration and sense resistors
     parts = [poly(0.35, 50, "fp", "mid")]
     for group in DEGENERATION_ORDER:
         total_width, length, halves = DEGENERATION[group]
         parts.append(poly(snap(total_width / halves), length, "sp" + group, "sn" + group))
     parts.append(poly(0.35, 50, "fn", "mid"))
-    bands.append((row("degeneration", parts, "res"), "p", 0))
-    # sinks, the error current mirror and the negr tail
+    bands.append((row("degeneration", parts, gap=0.9), "p", 0))
+    # sinks, error mirror, negr tail
     bands.append((row("support_n", [
         fet(4, 2, [("fr", "up"), ("vss", "down")], ["tcm"], "nfet"),
         fet(2, 1, [("esense", "up"), ("vss", "down"), ("lc", "up")], ["esense", "esense"], "nfet"),
         fet(4, 2, [("fp", "up"), ("vss", "down"), ("pbias", "up"), ("vss", "down"), ("fn", "up")],
             ["tcm"] * 4, "nfet"),
         fet(1.13, 4, [("src", "up"), ("vss", "down")], ["vng"], "nfet"),
-    ], "nfet"), "p", 4))
-    # followers, the negr cross pair and the sense resistors
+    ]), "p", 4))
+    # followers and negr cross pair
     bands.append((row("support_lvt", [
         fet(2, 0.5, [("fr", "down"), ("vdd", "up")], ["vref"], "nfet_lvt"),
         fet(2, 0.5, [("fp", "down"), ("vdd", "up"), ("fn", "down")], ["outp", "outn"], "nfet_lvt"),
         fet(1, 1, [("outp", "up"), ("src", "down"), ("outn", "up")], ["outn", "outp"], "nfet_lvt"),
-    ], "nfet_lvt"), "p", 2))
-    # error tail, its bias diode and the share master
+    ]), "p", 2))
+    # error tail, bias diode, share master
     bands.append((row("support_p", [
         fet(4, 1, [("esrc", "down"), ("vdd", "up"), ("pbias", "down")], ["pbias", "pbias"], "pfet"),
         fet(3, 0.5, [("mcas", "down"), ("vdd", "up")], ["lc"], "pfet"),
-    ], "pfet"), "n", 4))
-    # error pair and the master's cascode
+    ]), "n", 4))
+    # error pair and master cascode
     bands.append((row("support_plvt", [
         fet(2, 1, [("esense", "up"), ("esrc", "down"), ("vss", "up")], ["mid", "fr"], "pfet_lvt"),
         fet(3, 0.5, [("lc", "up"), ("mcas", "down")], ["vcp"], "pfet_lvt"),
-    ], "pfet_lvt"), "n", 3))
+    ]), "n", 3))
     for band, well, top in bands:
         well_and_taps(band, well, width, top)
         floor.place(band)
 
 
-def clamp(floor):
+def clamp(floor, axis):
     band = Band("clamp")
     found, right = clamp_pair(band.canvas, 0, 10, 3.0, 0.5, "outp", "outn", "vdd")
-    band.add(found, right)
+    band.add(found)
+    (left, _), (right, _) = band.canvas.bbox()
+    floor.x = snap(axis - (left + right) / 2)
     floor.place(band)
-    return right
 
 
-# C2 array: float halves A (top outp) and B (top outn), grounded parts G and H,
-# in a 4 by 4 common centroid with a ring of shorted dummies tied to vss
+# C2 array: floating halves A (top outp) and B (top outn), grounded parts G and H,
+# in a common-centroid core with a ring of dummies that are shorted and tied off
 
 FLOAT_UNIT = 9.53     # six units a half match 23.561 square with the kit's 0.15 um edge term
 GROUND_UNIT = 7.025   # two units a side match 10 square
@@ -656,18 +637,20 @@ def c2_array(floor):
     for index, (net, units) in enumerate(rows):
         band = Band("c2_%d" % index)
         found, right = mim_row(band.canvas, 0, SLOT, SLOT_GAP, units, top=net)
-        band.add(found, right)
-        dy = floor.place(band, upper=True)
+        band.add(found)
+        # ground between the outputs' tracks, their order swapped halfway up
+        order = ["outp", "vss", "outn"] if index < len(rows) // 2 else ["outn", "vss", "outp"]
+        dy = floor.place(band, upper=True, below_order=order)
         floor.straps.append((net, dy + SLOT / 2, floor.x))
     return right
 
 
 def small_caps(floor):
-    """Neutralization caps of the OTA and the cmfb's sense bypass, each top to its own track."""
+    """Neutralization and sense bypass units, each top on its own track."""
     band = Band("small_caps")
     units = [(3.2, "inp", "outp"), (3.2, "inn", "outn"), (4.0, "fp", "mid"), (4.0, "fn", "mid")]
     found, right = mim_row(band.canvas, 0, 5.0, 1.5, units)
-    band.add(found, right)
+    band.add(found)
     floor.place(band, upper=True)
 
 
@@ -680,14 +663,16 @@ def draw(path):
     support_width = 34.0
     middle = Floor(canvas, x=axis - support_width / 2, y=base.y)
     support(middle, support_width)
-    clamp_floor = Floor(canvas, x=axis - support_width / 2 + 3.0, y=middle.y)
-    clamp(clamp_floor)
+    clamp_floor = Floor(canvas, y=middle.y)
+    clamp(clamp_floor, axis)
 
     array = Floor(canvas, x=axis + support_width / 2 + 6.0, y=base.y)
     c2_array(array)
     small_caps(array)
 
-    finish(canvas, [base, middle, clamp_floor, array], PORTS)
+    # outputs' and inputs' columns between quiet ones
+    finish(canvas, [base, middle, clamp_floor, array], PORTS, axis,
+           first=["inp", "vss", "outp", "outn", "vdd", "inn"])
     canvas.library.write_gds(path)
     (x0, y0), (x1, y1) = canvas.bbox()
     print("integ %.2f x %.2f um" % (x1 - x0, y1 - y0))

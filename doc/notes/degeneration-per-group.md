@@ -1,0 +1,14 @@
+# Degeneration drawn per group, not per slice
+
+We first folded each slice's share of its group's degeneration beside the slice's
+pair, so each pair would have its own resistor between its halves. LVS compares
+resistor widths and lengths within 1% after merging, and a slice's share is
+0.345 um wide, under the 0.35 um least width of res_high_po. Seventeen 0.35 um
+strips give 5.95 um against the base group's 5.865 um, and folding adds the
+segments' lengths in a way that no longer matches 47.5 um.
+
+Fix: the cell draws each group's resistor as ota_group.sp writes it, straight and
+47.5 um long, the base, 8 and 4 groups as two equal halves either side of the axis,
+in one common-centroid row above the OTA. Interdigitating the degeneration with the
+pairs needs the slice written with one 0.35 um resistor a slice (48.19 um long, as
+the 1-slice group already is), which is the slice owner's change.
