@@ -552,14 +552,17 @@ def ota(floor):
 # negr unit, cmfb and degeneration, centred on the axis
 
 def support(floor, width):
-    def row(name, parts, gap=1.5):
+    def row(name, parts, gap=1.5, centre=None):
+        """Parts side by side; the centre part, or else the whole row, sits on the axis."""
         band = Band(name)
-        total = sum(part[0] for part in parts) + gap * (len(parts) - 1)
-        x = snap((width - total) / 2)
-        for _, draw in parts:
-            found, right = draw(band.canvas, x)
+        starts = [sum(part[0] + gap for part in parts[:index]) for index in range(len(parts))]
+        if centre is None:
+            middle = (starts[-1] + parts[-1][0]) / 2
+        else:
+            middle = starts[centre] + parts[centre][0] / 2
+        for start, (_, draw) in zip(starts, parts):
+            found, _ = draw(band.canvas, snap(width / 2 - middle + start))
             band.add(found)
-            x = right + gap
         return band
 
     def fet(w, l, columns, gates, kind):
@@ -577,30 +580,31 @@ def support(floor, width):
         parts.append(poly(snap(total_width / halves), length, "sp" + group, "sn" + group))
     parts.append(poly(0.35, 50, "fn", "mid"))
     bands.append((row("degeneration", parts, gap=0.9), "p", 0))
-    # sinks, error mirror, negr tail
+    # error mirror, reference sink, node sinks, negr tail
     bands.append((row("support_n", [
-        fet(4, 2, [("fr", "up"), ("vss", "down")], ["tcm"], "nfet"),
         fet(2, 1, [("esense", "up"), ("vss", "down"), ("lc", "up")], ["esense", "esense"], "nfet"),
+        fet(4, 2, [("fr", "up"), ("vss", "down")], ["tcm"], "nfet"),
         fet(4, 2, [("fp", "up"), ("vss", "down"), ("pbias", "up"), ("vss", "down"), ("fn", "up")],
             ["tcm"] * 4, "nfet"),
         fet(1.13, 4, [("src", "up"), ("vss", "down")], ["vng"], "nfet"),
-    ]), "p", 4))
-    # followers and negr cross pair
+    ], centre=2), "p", 4))
+    # reference follower, then the node followers either side of the negr cross pair
     bands.append((row("support_lvt", [
         fet(2, 0.5, [("fr", "down"), ("vdd", "up")], ["vref"], "nfet_lvt"),
-        fet(2, 0.5, [("fp", "down"), ("vdd", "up"), ("fn", "down")], ["outp", "outn"], "nfet_lvt"),
+        fet(2, 0.5, [("fp", "down"), ("vdd", "up")], ["outp"], "nfet_lvt"),
         fet(1, 1, [("outp", "up"), ("src", "down"), ("outn", "up")], ["outn", "outp"], "nfet_lvt"),
-    ]), "p", 2))
-    # error tail, bias diode, share master
+        fet(2, 0.5, [("vdd", "up"), ("fn", "down")], ["outn"], "nfet_lvt"),
+    ], centre=2), "p", 2))
+    # error tail with its bias diode, share master
     bands.append((row("support_p", [
         fet(4, 1, [("esrc", "down"), ("vdd", "up"), ("pbias", "down")], ["pbias", "pbias"], "pfet"),
         fet(3, 0.5, [("mcas", "down"), ("vdd", "up")], ["lc"], "pfet"),
-    ]), "n", 4))
-    # error pair and master cascode
+    ], centre=0), "n", 4))
+    # error pair, master cascode
     bands.append((row("support_plvt", [
         fet(2, 1, [("esense", "up"), ("esrc", "down"), ("vss", "up")], ["mid", "fr"], "pfet_lvt"),
         fet(3, 0.5, [("lc", "up"), ("mcas", "down")], ["vcp"], "pfet_lvt"),
-    ]), "n", 3))
+    ], centre=0), "n", 3))
     for band, well, top in bands:
         well_and_taps(band, well, width, top)
         floor.place(band)
