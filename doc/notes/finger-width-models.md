@@ -11,9 +11,10 @@ single devices too, while the cell draws 2.155 to 3.6 um and 4 um fingers. The
 drawn fingers mirror differently from their references, the fixed loads outrun the
 tails, and the cmfb, which steers only a fifth of the load current, cannot pull the
 outputs back. Merging the extracted fingers back into single devices gives 0.94 V
-again, most of it from the loads (1.13 V with only the load PMOS merged). Drawing
-the loadbias replica's load and cascode as four 3 um fingers alone brings the
-extracted cell to 1.29 V.
+again, most of it from the loads (1.13 V with only the load PMOS merged). In a
+scratch run with the loadbias replica written as four fingers a device (3 um for
+the load and cascode, 4 um for the tail) and the bias replica as eight one-slice
+groups, the extracted cell reads 1.09 V and 312 uS at tt.
 
 Fix, for the slice and the bias: write ota_group.sp one slice at a time, as the
 cell draws it (repeated instances at the finger widths), and write the references
