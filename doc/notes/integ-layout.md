@@ -61,19 +61,19 @@ Wiring capacitance per port from `signoff extract signoff/integ.toml integ`, in 
 
 | Port | Total | To vss and vdd | Port | Total | To vss and vdd |
 |---|---|---|---|---|---|
-| outp | 293.8 | 133.0 | outn | 304.9 | 144.3 |
+| outp | 293.8 | 133.3 | outn | 304.5 | 144.3 |
 | inp | 81.4 | 54.3 | inn | 94.4 | 62.1 |
 | tn0 | 68.7 | 32.6 | lp0 | 71.3 | 46.5 |
 | tn1 | 6.4 | 2.3 | lp1 | 3.9 | 2.1 |
 | tn2 | 29.5 | 5.0 | lp2 | 20.6 | 7.5 |
 | tn4 | 45.4 | 8.9 | lp4 | 36.7 | 9.0 |
 | tn8 | 61.1 | 15.7 | lp8 | 50.4 | 13.7 |
-| vcp | 100.9 | 32.0 | lc | 55.4 | 41.5 |
-| vng | 7.3 | 2.1 | tcm | 8.7 | 4.9 |
-| vref | 2.3 | 1.5 | | | |
+| vcp | 100.9 | 31.8 | lc | 55.8 | 41.7 |
+| vng | 7.1 | 2.1 | tcm | 9.6 | 4.9 |
+| vref | 2.1 | 1.4 | | | |
 
 Of the output totals, 123 fF lies between outp and outn and adds to C2. The outputs
-differ by 11 fF (3.7%) and the inputs by 13 fF, which the next cut should bring
+differ by 11 fF (3.6%) and the inputs by 13 fF, which the next cut should bring
 closer by routing the two sides as mirror images.
 
 ## Rules the first drawing broke
