@@ -391,9 +391,6 @@ class Floor:
                 self.channels.append(channel)
         return dy
 
-    def finish(self, ports, centre=-20.0):
-        return finish(self.canvas, [self], ports, centre)
-
 
 def finish(canvas, floors, ports, centre, first=()):
     """Tracks, straps and the spine centred on x = centre; first are its leftmost columns."""
@@ -646,7 +643,6 @@ def c2_array(floor):
         order = ["outp", "vss", "outn"] if index < len(rows) // 2 else ["outn", "vss", "outp"]
         dy = floor.place(band, upper=True, below_order=order)
         floor.straps.append((net, dy + SLOT / 2, floor.x))
-    return right
 
 
 def small_caps(floor):
