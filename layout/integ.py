@@ -456,7 +456,7 @@ def centred(band_x, content):
 def ota_slice(bands, x, group, mirrored):
     """One unit slice of a trim group in the four OTA bands; mirrored swaps its sides."""
     tails, pairs, cascodes, loads = bands
-    slices, share = GROUPS[group]
+    _, share = GROUPS[group]
     sp, sn, cp, cn = "sp" + group, "sn" + group, "cp" + group, "cn" + group
     sides = [(sp, sn, "inp", "inn", "outn", "outp", cp, cn)]
     if mirrored:
