@@ -2,8 +2,9 @@
 
 CONFIG := signoff/panflf.toml
 RUNS := build/signoff/panflf.sim.ac/spec/ac/tt
+PYTHON_EXE ?= python3
 
-.PHONY: response test pytest signoff prototype gmid crossings clean
+.PHONY: response test pytest signoff prototype gmid crossings layout clean
 
 # main job: the whole filter at typical, and its response plot
 response:
@@ -29,6 +30,12 @@ crossings:
 	$(CROSSING_RUN) 2>&1 | tee build/crossings.log
 	python3 -m panflf.crossings build/crossings/spec/values.csv build/crossings.log \
 		--corners $(CROSSINGS) --command "$(CROSSING_RUN)" --out doc/crossings.md
+
+# the drawn integrator cell and its picture; signoff/integ.toml checks the GDS
+layout:
+	mkdir -p build
+	python3 layout/integ.py build/integ.gds
+	$(PYTHON_EXE) layout/snapshot.py build/integ.gds doc/integ_layout.png
 
 prototype:
 	python3 -m panflf.prototype
