@@ -34,7 +34,7 @@ crossings:
 # the drawn integrator cell and its picture; signoff/integ.toml checks the GDS
 layout:
 	mkdir -p build
-	python3 layout/integ.py build/integ.gds
+	python3 layout/integ.py build
 	$(PYTHON_EXE) layout/snapshot.py build/integ.gds doc/integ_layout.png
 
 prototype:

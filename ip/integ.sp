@@ -38,3 +38,12 @@ xcgroundp2 outp vss sky130_fd_pr__cap_mim_m3_1 w=7.025 l=7.025
 xcgroundn1 outn vss sky130_fd_pr__cap_mim_m3_1 w=7.025 l=7.025
 xcgroundn2 outn vss sky130_fd_pr__cap_mim_m3_1 w=7.025 l=7.025
 .ends integ
+
+* The drawn variants for the nodes whose cmfb serves more than one OTA
+.subckt integ_n1 outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc tcm vnf
+xcell outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc tcm vnf integ notas=6
+.ends integ_n1
+
+.subckt integ_n4 outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc tcm vnf
+xcell outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc tcm vnf integ notas=2
+.ends integ_n4

@@ -27,6 +27,36 @@ MIM_TRACK_PITCH = 0.9
 MIM_TRACK_WIDTH = 0.4
 
 
+# Sizes of one unit slice as ip/ota_group.sp writes them for slices=1. A
+# device is (width, length, fingers), drawn as fingers of width / fingers in
+# every slice; a group's wide device in the schematic is these fingers in
+# parallel. Resistors and capacitors are drawn once a group, sized from the
+# same entries as the schematic's formulas.
+SLICE = {
+    "pair": (2.4, 1.0, 1),
+    "ncascode": (1.5, 0.35, 1),
+    "tail": (8.0, 2.0, 2),
+    "pcascode": (8.0, 0.5, 2),
+    "load": (3.0, 1.0, 1),
+    "degeneration": (0.345, 19.0),
+    "load_degeneration": (0.35, 7.0),
+    "source_cap": 1.78,
+    "cross_cap": 0.6,
+}
+KIND = {"pair": "nfet_lvt", "ncascode": "nfet_lvt", "tail": "nfet", "pcascode": "pfet_lvt", "load": "pfet"}
+LOADSHARE = 0.7125
+
+# ota_cmshare of ip/ota.sp: 4.6 slices of load and cascode at L 0.5, over four columns
+SHARE = dict(slices=4.6, width=3.0, length=0.5, columns=4)
+
+# clamp of ip/clamp.sp: each device as half of the interdigitated fingers
+CLAMP = dict(width=20.0, length=0.5, fingers=8, shift=100.0)
+
+# trim groups of ip/ota.sp by name suffix, and their slice counts
+GROUPS = OrderedDict([("0", 16), ("8", 8), ("4", 4), ("2", 2), ("1", 1)])
+BASE = "0"
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
@@ -267,13 +297,13 @@ class Channel:
         self.nets = [net for net in order if net in nets or net in self.shields]
         self.nets += [net for net in nets if net not in self.nets]
         pitch = MIM_TRACK_PITCH if upper else TRACK_PITCH
-        self.height = (len(self.nets) + 1) * pitch + (3.0 if upper else 0.4)
+        self.height = (len(self.nets) + 1) * pitch + (4.8 if upper else 0.4)
         self.y0 = None
 
     def track_y(self, net):
         pitch = MIM_TRACK_PITCH if self.upper else TRACK_PITCH
         index = self.nets.index(net)
-        margin = 1.5 if self.upper else 0.4
+        margin = 2.4 if self.upper else 0.4
         # tracks nearest the band take the nets listed first
         if self.side == "down":
             return self.y0 + self.height - margin - (index + 0.5) * pitch
@@ -286,7 +316,13 @@ class Channel:
             y = self.track_y(terminal.net)
             half = terminal.width / 2
             if terminal.layer == "met4":
-                canvas.rect("met4", terminal.x - half, terminal.y, terminal.x + half, y)
+                # A top plate turns down to met3 to cross the other nets' met4
+                # tracks, far enough up to keep 1.34 um from its own bottom plate.
+                turn = terminal.y + 1.75
+                canvas.rect("met4", terminal.x - half, terminal.y, terminal.x + half, turn)
+                via3_pad(canvas, terminal.x, turn)
+                canvas.rect("met3", terminal.x - half, turn, terminal.x + half, y)
+                via3_pad(canvas, terminal.x, y)
             elif self.upper:
                 canvas.rect(stub, terminal.x - half, terminal.y, terminal.x + half, y)
                 via3_pad(canvas, terminal.x, y)
@@ -420,32 +456,39 @@ def band_extent(band):
     return box[0][1], box[1][1]
 
 
-# sizes from ip/integ.sp, ip/ota.sp, ip/ota_group.sp, ip/negr.sp and ip/cmfb.sp
+# group sizes, as the schematic scales them
+
+MIN_RESISTOR_WIDTH = 0.35
+MIN_MIM = 1.0
+
+
+def group_resistor(entry, slices):
+    """The (width, length) that ota_group.sp gives a group's resistor."""
+    width, length = entry
+    drawn = max(width * slices, MIN_RESISTOR_WIDTH)
+    return snap(drawn), snap(length * drawn / (width * slices))
+
+
+def group_cap(side, slices):
+    return snap(max(side * slices ** 0.5, MIN_MIM))
+
+
+def load_slices(group):
+    return GROUPS[group] * (LOADSHARE if group == BASE else 1.0)
+
+
+def halves(width):
+    """A resistor is split into two halves either side of the axis where both stay legal."""
+    return 2 if snap(width / 2) >= MIN_RESISTOR_WIDTH else 1
+
 
 PORTS = ["outp", "outn", "inp", "inn", "vdd", "vss", "vref", "tn0", "tn1", "tn2", "tn4", "tn8",
-         "lp0", "lp1", "lp2", "lp4", "lp8", "vcp", "vng", "lc", "tcm"]
+         "lp0", "lp1", "lp2", "lp4", "lp8", "vcp", "vcn", "vng", "lc", "tcm", "vnf"]
 
-# trim groups: name suffix, slices, load share
-GROUPS = {"0": (17, 0.7176), "1": (1, 1.0), "2": (2, 1.0), "4": (4, 1.0), "8": (8, 1.0)}
-
-# one half of the row of slices, mirrored into the other half about the cell's axis;
-# the base group takes the odd slice beside the one-slice group at the centre
+# one half of the row of slices, mirrored into the other half about the
+# cell's axis; the one-slice group sits alone on the axis
 HALF = ["0", "8", "0", "4", "0", "8", "0", "2", "0", "8", "0", "4", "0", "8", "0", "1"]
-ORDER = HALF + ["0"] + HALF[-2::-1]
-
-# degeneration of each group as one resistor, as in ota_group.sp, split into two
-# equal halves either side of the axis where it is wide enough; (width, length, halves)
-DEGENERATION = {"0": (5.865, 47.5, 2), "8": (2.76, 47.5, 2), "4": (1.38, 47.5, 2),
-                "2": (0.69, 47.5, 1), "1": (0.35, 48.19, 1)}
-DEGENERATION_ORDER = ["0", "8", "4", "2", "1", "4", "8", "0"]
-
-
-# OTA slice
-
-TAIL = dict(width=4.0, length=2.0)
-PAIR = dict(width=2.4, length=1.0)
-CASCODE = dict(width=3.0, length=0.5)
-LOAD_LENGTH = 0.5
+ORDER = HALF + HALF[-2::-1]
 SLICE_PITCH = 6.0
 
 
@@ -453,81 +496,104 @@ def centred(band_x, content):
     return band_x + (SLICE_PITCH - content) / 2
 
 
-def ota_slice(bands, x, group, mirrored):
-    """One unit slice of a trim group in the four OTA bands; mirrored swaps its sides."""
-    tails, pairs, cascodes, loads = bands
-    _, share = GROUPS[group]
-    sp, sn, cp, cn = "sp" + group, "sn" + group, "cp" + group, "cn" + group
-    sides = [(sp, sn, "inp", "inn", "outn", "outp", cp, cn)]
-    if mirrored:
-        sides = [(sn, sp, "inn", "inp", "outp", "outn", cn, cp)]
-    first, second, gate_a, gate_b, drain_a, drain_b, load_a, load_b = sides[0]
+def extent(size):
+    _, length, count = size
+    return count * (length + COLUMN) + COLUMN
 
-    # split tails
-    length = 2 * TAIL["length"] + 3 * COLUMN
-    found, right = strip(tails.canvas, centred(x, length), 0, TAIL["width"], TAIL["length"],
-                         [(first, "up"), ("vss", "down"), (second, "up")], ["tn" + group] * 2, "nfet")
+
+def fingers(canvas, x, size, first, second, gate, kind, reverse=False):
+    """One device as fingers that alternate its first and second terminals (net, side)."""
+    width, length, count = size
+    columns = [first if index % 2 == 0 else second for index in range(count + 1)]
+    if reverse:
+        columns.reverse()
+    return strip(canvas, x, 0, snap(width / count), length, columns, [gate] * count, kind)
+
+
+def side_nets(group):
+    """Nets of a slice's two sides: A is the pair device on inp, B the one on inn."""
+    a = dict(gate="inp", source="sp" + group, drain="dn" + group, out="outn",
+             upper="cp" + group, load_source="lsp" + group)
+    b = dict(gate="inn", source="sn" + group, drain="dp" + group, out="outp",
+             upper="cn" + group, load_source="lsn" + group)
+    return a, b
+
+
+def device_pair(band, x, size, left, right, kind, gap=1.0):
+    """A device of each side, mirror images; left and right are (first, second, gate)."""
+    total = 2 * extent(size) + gap
+    start = centred(x, total)
+    found, end = fingers(band.canvas, start, size, *left, kind)
+    band.add(found)
+    found, _ = fingers(band.canvas, end + gap, size, *right, kind, reverse=True)
+    band.add(found)
+
+
+# OTA slice
+
+def ota_slice(bands, x, group, mirrored):
+    """One unit slice of a trim group in the five OTA bands; mirrored swaps its sides."""
+    tails, pairs, ncascodes, pcascodes, loads = bands
+    a, b = side_nets(group)
+    left, right = (b, a) if mirrored else (a, b)
+
+    # centre-fed tail
+    size = SLICE["tail"]
+    found, _ = fingers(tails.canvas, centred(x, extent(size)), size,
+                       ("vss", "down"), ("mid" + group, "up"), "tn" + group, KIND["tail"])
     tails.add(found)
 
     # input pair
-    pair_length = PAIR["length"] + 2 * COLUMN
-    gap = 1.0
-    left = centred(x, 2 * pair_length + gap)
-    found, right = strip(pairs.canvas, left, 0, PAIR["width"], PAIR["length"],
-                         [(first, "down"), (drain_a, "up")], [gate_a], "nfet_lvt")
-    pairs.add(found)
-    found, right = strip(pairs.canvas, right + gap, 0, PAIR["width"], PAIR["length"],
-                         [(drain_b, "up"), (second, "down")], [gate_b], "nfet_lvt")
-    pairs.add(found)
+    device_pair(pairs, x, SLICE["pair"],
+                ((left["source"], "down"), (left["drain"], "up"), left["gate"]),
+                ((right["source"], "down"), (right["drain"], "up"), right["gate"]), KIND["pair"])
 
-    # cascodes
-    cascode_length = CASCODE["length"] + 2 * COLUMN
-    left = centred(x, 2 * cascode_length + 1.0)
-    found, right = strip(cascodes.canvas, left, 0, CASCODE["width"], CASCODE["length"],
-                         [(drain_a, "down"), (load_a, "up")], ["vcp"], "pfet_lvt")
-    cascodes.add(found)
-    found, right = strip(cascodes.canvas, right + 1.0, 0, CASCODE["width"], CASCODE["length"],
-                         [(load_b, "up"), (drain_b, "down")], ["vcp"], "pfet_lvt")
-    cascodes.add(found)
+    # NMOS cascodes
+    device_pair(ncascodes, x, SLICE["ncascode"],
+                ((left["drain"], "down"), (left["out"], "down"), "vcn"),
+                ((right["drain"], "down"), (right["out"], "down"), "vcn"), KIND["ncascode"])
 
-    # fixed loads, narrower by the load share
-    width = snap(3.0 * share)
-    length = 2 * LOAD_LENGTH + 3 * COLUMN
-    found, right = strip(loads.canvas, centred(x, length), 0, width, LOAD_LENGTH,
-                         [(load_a, "down"), ("vdd", "up"), (load_b, "down")], ["lp" + group] * 2, "pfet")
-    loads.add(found)
+    # PMOS cascodes
+    device_pair(pcascodes, x, SLICE["pcascode"],
+                ((left["upper"], "up"), (left["out"], "down"), "vcp"),
+                ((right["upper"], "up"), (right["out"], "down"), "vcp"), KIND["pcascode"])
+
+    # degenerated loads, narrower by the load share in the base group
+    width, length, count = SLICE["load"]
+    share = LOADSHARE if group == BASE else 1.0
+    size = (snap(width * share), length, count)
+    device_pair(loads, x, size,
+                ((left["upper"], "down"), (left["load_source"], "up"), "lp" + group),
+                ((right["upper"], "down"), (right["load_source"], "up"), "lp" + group), KIND["load"])
 
 
 def share_slice(bands, x, mirrored):
-    """A quarter of the common-mode share: four columns give its 14.4 um a side."""
-    _, _, cascodes, loads = bands
-    width = 3.6
-    a, b = ("cps", "cns") if not mirrored else ("cns", "cps")
-    drain_a, drain_b = ("outn", "outp") if not mirrored else ("outp", "outn")
-    cascode_length = CASCODE["length"] + 2 * COLUMN
-    left = centred(x, 2 * cascode_length + 1.0)
-    found, right = strip(cascodes.canvas, left, 0, width, CASCODE["length"],
-                         [(drain_a, "down"), (a, "up")], ["vcp"], "pfet_lvt")
-    cascodes.add(found)
-    found, right = strip(cascodes.canvas, right + 1.0, 0, width, CASCODE["length"],
-                         [(b, "up"), (drain_b, "down")], ["vcp"], "pfet_lvt")
-    cascodes.add(found)
-    length = 2 * LOAD_LENGTH + 3 * COLUMN
-    found, right = strip(loads.canvas, centred(x, length), 0, width, LOAD_LENGTH,
-                         [(a, "down"), ("vdd", "up"), (b, "down")], ["lc"] * 2, "pfet")
+    """One column of the common-mode share."""
+    _, _, _, pcascodes, loads = bands
+    width = snap(SHARE["width"] * SHARE["slices"] / SHARE["columns"])
+    size = (width, SHARE["length"], 1)
+    a, b = ("cps", "outn"), ("cns", "outp")
+    left, right = (b, a) if mirrored else (a, b)
+    device_pair(pcascodes, x, size,
+                ((left[0], "up"), (left[1], "down"), "vcp"),
+                ((right[0], "up"), (right[1], "down"), "vcp"), "pfet_lvt")
+    length = 2 * SHARE["length"] + 3 * COLUMN
+    found, _ = strip(loads.canvas, centred(x, length), 0, width, SHARE["length"],
+                     [(left[0], "down"), ("vdd", "up"), (right[0], "down")], ["lc"] * 2, "pfet")
     loads.add(found)
 
 
-def well_and_taps(band, well, right, top):
-    band.terminals.append(tap_row(band.canvas, 0, right, -0.9, "vss" if well == "p" else "vdd", well))
+def well_and_taps(band, well, right, top, left=0.0):
+    band.terminals.append(tap_row(band.canvas, left, right, -0.9, "vss" if well == "p" else "vdd", well))
     if well == "n":
-        band.canvas.rect("nwell", -0.18, -1.08, right + 0.18, top + 0.18)
+        band.canvas.rect("nwell", left - 0.18, -1.08, right + 0.18, top + 0.18)
 
 
 def ota(floor):
-    bands = [Band(name) for name in ("tails", "pairs", "cascodes", "loads")]
+    bands = [Band(name) for name in ("tails", "pairs", "ncascodes", "pcascodes", "loads")]
     start = 2.0
-    columns = ["share", "share"] + ORDER + ["share", "share"]
+    half_share = SHARE["columns"] // 2
+    columns = ["share"] * half_share + ORDER + ["share"] * half_share
     for index, group in enumerate(columns):
         x = start + index * SLICE_PITCH
         mirrored = index >= len(columns) // 2
@@ -536,84 +602,165 @@ def ota(floor):
         else:
             ota_slice(bands, x, group, mirrored)
     right = start + len(columns) * SLICE_PITCH
-    # the inputs' tracks are kept off the outputs' by a grounded one, since their
-    # coupling adds to the pair's gate-drain feedthrough that the neutralization cancels
-    orders = {"pairs": dict(above_order=["inp", "vss", "outp", "outn", "vdd", "inn"], shields=["vss", "vdd"]),
-              "cascodes": dict(below_order=["outp", "outn"])}
-    for band, well, top in zip(bands, "ppnn", (TAIL["width"], PAIR["width"], 3.6, 3.6)):
+    share_width = SHARE["width"] * SHARE["slices"] / SHARE["columns"]
+    tops = (SLICE["tail"][0] / SLICE["tail"][2], SLICE["pair"][0] / SLICE["pair"][2],
+            SLICE["ncascode"][0] / SLICE["ncascode"][2],
+            max(SLICE["pcascode"][0] / SLICE["pcascode"][2], share_width),
+            max(SLICE["load"][0] / SLICE["load"][2], share_width))
+    orders = {"pairs": dict(above_order=["inp", "inn"]),
+              "ncascodes": dict(below_order=["outp", "outn"]),
+              "pcascodes": dict(below_order=["outp", "outn"])}
+    wells = ["n" if KIND[name].startswith("pfet") else "p" for name in ("tail", "pair", "ncascode", "pcascode", "load")]
+    for band, well, top in zip(bands, wells, tops):
         well_and_taps(band, well, right, top)
         floor.place(band, **orders.get(band.canvas.cell.name, {}))
     return right
 
 
-# negr unit, cmfb and degeneration, centred on the axis
+# resistors, negr unit, cmfb and clamp, centred on the axis
 
-def support(floor, width):
-    def row(name, parts, gap=1.5, centre=None):
-        """Parts side by side; the centre part, or else the whole row, sits on the axis."""
+def mirrored_order(groups, pick):
+    """Each halved group's two resistors in common centroid, the single ones at the centre."""
+    outer = [group for group in groups if pick(group) == 2]
+    inner = [group for group in groups if pick(group) == 1]
+    left = [(group, side) for group in outer for side in ("p", "n")]
+    right = [(group, "n" if side == "p" else "p") for group, side in reversed(left)]
+    centre = [(group, "p") for group in inner] + [(group, "n") for group in reversed(inner)]
+    return left + centre + right
+
+
+def resistor_row(entry, slices_of, nets):
+    """Each group's two resistors as parts, halved ones split about the axis."""
+    parts = []
+    sizes = {group: group_resistor(entry, slices_of(group)) for group in GROUPS}
+    pick = {group: halves(sizes[group][0]) for group in GROUPS}
+    for group, side in mirrored_order(GROUPS, pick.get):
+        width, length = sizes[group]
+        drawn = snap(width / pick[group])
+        net_a, net_b = nets(group, side)
+        parts.append((drawn, resistor_part(drawn, length, net_a, net_b)))
+    return parts
+
+
+def resistor_part(width, length, net_a, net_b):
+    return lambda canvas, x: resistor(canvas, x, 0.2, width, length, net_a, net_b)
+
+
+def fet_part(width, length, columns, gates, kind):
+    size = len(gates) * (length + COLUMN) + COLUMN
+    return size, lambda canvas, x: strip(canvas, x, 0, width, length, columns, gates, kind)
+
+
+def alternating(count, first, second):
+    """Columns for count fingers that alternate two terminals (net, side)."""
+    return [first if index % 2 == 0 else second for index in range(count + 1)]
+
+
+def paired(count, drain_a, drain_b, source, gate_a, gate_b):
+    """Two devices of count fingers each on a shared source, interdigitated ABBA."""
+    columns, gates = [], []
+    for index in range(2 * count + 1):
+        if index % 2:
+            columns.append(source)
+        else:
+            columns.append(drain_a if index % 4 == 0 else drain_b)
+    for index in range(2 * count):
+        drain = columns[index] if index % 2 == 0 else columns[index + 1]
+        gates.append(gate_a if drain == drain_a else gate_b)
+    return columns, gates
+
+
+def support_rows(notas):
+    """Rows of (name, well, parts, centre part) for the parts beside the OTA."""
+    rows = []
+
+    def slice_nets(group, side):
+        return ("sp" if side == "p" else "sn") + group, "mid" + group
+
+    def load_nets(group, side):
+        return ("lsp" if side == "p" else "lsn") + group, "vdd"
+
+    rows.append(("degeneration", "p", resistor_row(
+        SLICE["degeneration"], lambda group: GROUPS[group], slice_nets), None))
+    rows.append(("load_degeneration", "p", resistor_row(
+        SLICE["load_degeneration"], load_slices, load_nets), None))
+
+    # cmfb sinks and error mirror, negr tail, clamp sinks
+    mirror_columns, mirror_gates = paired(notas, ("esense", "up"), ("lc", "up"), ("vss", "down"),
+                                          "esense", "esense")
+    rows.append(("support_n", "p", [
+        fet_part(2, 1, mirror_columns, mirror_gates, "nfet"),
+        fet_part(4, 2, [("fr", "up"), ("vss", "down")], ["tcm"], "nfet"),
+        fet_part(4, 2, [("fp", "up"), ("vss", "down"), ("pbias", "up"), ("vss", "down"), ("fn", "up")],
+                 ["tcm"] * 4, "nfet"),
+        fet_part(0.6, 20, [("src", "up"), ("nmid", "down")], ["vng"], "nfet"),
+        fet_part(0.6, 16, [("nmid", "down"), ("vss", "up")], ["vng"], "nfet"),
+        fet_part(1, 8, [("hp", "up"), ("vss", "down"), ("hn", "up")], ["vnf"] * 2, "nfet"),
+    ], 2))
+
+    # reference follower, node followers either side of the negr cross pair
+    rows.append(("support_lvt", "p", [
+        fet_part(2, 0.5, [("fr", "down"), ("vdd", "up")], ["vref"], "nfet_lvt"),
+        fet_part(2, 0.5, [("fp", "down"), ("vdd", "up")], ["outp"], "nfet_lvt"),
+        fet_part(1, 1, [("outp", "up"), ("src", "down"), ("outn", "up")], ["outn", "outp"], "nfet_lvt"),
+        fet_part(2, 0.5, [("vdd", "up"), ("fn", "down")], ["outn"], "nfet_lvt"),
+    ], 2))
+
+    # error tail behind its bias diode, share master
+    tail_columns = [("pbias", "down")] + alternating(notas, ("vdd", "up"), ("esrc", "down"))
+    rows.append(("support_p", "n", [
+        fet_part(4, 1, tail_columns, ["pbias"] * (notas + 1), "pfet"),
+        fet_part(3, 0.5, alternating(notas, ("mcas", "down"), ("vdd", "up")), ["lc"] * notas, "pfet"),
+    ], 0))
+
+    # error pair, master cascode, clamp pair
+    pair_columns, pair_gates = paired(notas, ("esense", "up"), ("vss", "up"), ("esrc", "down"),
+                                      "sense", "fr")
+    clamp_count = CLAMP["fingers"]
+    clamp_gates = ["hn" if index % 4 in (0, 3) else "hp" for index in range(clamp_count)]
+    rows.append(("support_plvt", "n", [
+        fet_part(2, 1, pair_columns, pair_gates, "pfet_lvt"),
+        fet_part(3, 0.5, alternating(notas, ("mcas", "down"), ("lc", "up")), ["vcp"] * notas, "pfet_lvt"),
+        fet_part(snap(CLAMP["width"] / (clamp_count // 2)), CLAMP["length"],
+                 alternating(clamp_count, ("outp", "up"), ("outn", "down")), clamp_gates, "pfet_lvt"),
+    ], 0))
+
+    # clamp level shifts and cmfb sense
+    rows.append(("long_resistors", "p", [
+        (0.35, resistor_part(0.35, CLAMP["shift"], "hp", "outp")),
+        (0.35, resistor_part(0.35, 50, "fp", "sense")),
+        (0.35, resistor_part(0.35, 50, "fn", "sense")),
+        (0.35, resistor_part(0.35, CLAMP["shift"], "hn", "outn")),
+    ], None))
+    return rows
+
+
+def row_width(parts, gap):
+    return sum(size for size, _ in parts) + gap * (len(parts) - 1)
+
+
+def row_gap(name):
+    # resistor bodies sit close enough for their rpm to merge (rpm.2)
+    return 0.9 if "degeneration" in name or "resistors" in name else 1.5
+
+
+def support(floor, axis, rows):
+    for name, well, parts, centre in rows:
+        gap = row_gap(name)
         band = Band(name)
         starts = [sum(part[0] + gap for part in parts[:index]) for index in range(len(parts))]
         if centre is None:
             middle = (starts[-1] + parts[-1][0]) / 2
         else:
             middle = starts[centre] + parts[centre][0] / 2
+        left = snap(axis - floor.x - middle)
         for start, (_, draw) in zip(starts, parts):
-            found, _ = draw(band.canvas, snap(width / 2 - middle + start))
+            found, _ = draw(band.canvas, left + start)
             band.add(found)
-        return band
-
-    def fet(w, l, columns, gates, kind):
-        extent = len(gates) * (l + COLUMN) + COLUMN
-        return extent, lambda canvas, x: strip(canvas, x, 0, w, l, columns, gates, kind)
-
-    def poly(resistor_width, length, a, b):
-        return resistor_width, lambda canvas, x: resistor(canvas, x, 0.2, resistor_width, length, a, b)
-
-    bands = []
-    # degeneration and sense resistors
-    parts = [poly(0.35, 50, "fp", "mid")]
-    for group in DEGENERATION_ORDER:
-        total_width, length, halves = DEGENERATION[group]
-        parts.append(poly(snap(total_width / halves), length, "sp" + group, "sn" + group))
-    parts.append(poly(0.35, 50, "fn", "mid"))
-    bands.append((row("degeneration", parts, gap=0.9), "p", 0))
-    # error mirror, reference sink, node sinks, negr tail
-    bands.append((row("support_n", [
-        fet(2, 1, [("esense", "up"), ("vss", "down"), ("lc", "up")], ["esense", "esense"], "nfet"),
-        fet(4, 2, [("fr", "up"), ("vss", "down")], ["tcm"], "nfet"),
-        fet(4, 2, [("fp", "up"), ("vss", "down"), ("pbias", "up"), ("vss", "down"), ("fn", "up")],
-            ["tcm"] * 4, "nfet"),
-        fet(1.13, 4, [("src", "up"), ("vss", "down")], ["vng"], "nfet"),
-    ], centre=2), "p", 4))
-    # reference follower, then the node followers either side of the negr cross pair
-    bands.append((row("support_lvt", [
-        fet(2, 0.5, [("fr", "down"), ("vdd", "up")], ["vref"], "nfet_lvt"),
-        fet(2, 0.5, [("fp", "down"), ("vdd", "up")], ["outp"], "nfet_lvt"),
-        fet(1, 1, [("outp", "up"), ("src", "down"), ("outn", "up")], ["outn", "outp"], "nfet_lvt"),
-        fet(2, 0.5, [("vdd", "up"), ("fn", "down")], ["outn"], "nfet_lvt"),
-    ], centre=2), "p", 2))
-    # error tail with its bias diode, share master
-    bands.append((row("support_p", [
-        fet(4, 1, [("esrc", "down"), ("vdd", "up"), ("pbias", "down")], ["pbias", "pbias"], "pfet"),
-        fet(3, 0.5, [("mcas", "down"), ("vdd", "up")], ["lc"], "pfet"),
-    ], centre=0), "n", 4))
-    # error pair, master cascode
-    bands.append((row("support_plvt", [
-        fet(2, 1, [("esense", "up"), ("esrc", "down"), ("vss", "up")], ["mid", "fr"], "pfet_lvt"),
-        fet(3, 0.5, [("lc", "up"), ("mcas", "down")], ["vcp"], "pfet_lvt"),
-    ], centre=0), "n", 3))
-    for band, well, top in bands:
-        well_and_taps(band, well, width, top)
+        (_, _), (_, top) = band.canvas.bbox()
+        right = left + starts[-1] + parts[-1][0]
+        well_and_taps(band, well, snap(right + 0.5), top, snap(left - 2.0))
         floor.place(band)
-
-
-def clamp(floor, axis):
-    band = Band("clamp")
-    found, right = clamp_pair(band.canvas, 0, 10, 3.0, 0.5, "outp", "outn", "vdd")
-    band.add(found)
-    (left, _), (right, _) = band.canvas.bbox()
-    floor.x = snap(axis - (left + right) / 2)
-    floor.place(band)
 
 
 # C2 array: floating halves A (top outp) and B (top outn), grounded parts G and H,
@@ -646,37 +793,49 @@ def c2_array(floor):
 
 
 def small_caps(floor):
-    """Neutralization and sense bypass units, each top on its own track."""
-    band = Band("small_caps")
-    units = [(3.2, "inp", "outp"), (3.2, "inn", "outn"), (4.0, "fp", "mid"), (4.0, "fn", "mid")]
-    found, right = mim_row(band.canvas, 0, 5.0, 1.5, units)
-    band.add(found)
-    floor.place(band, upper=True)
+    """Source and cross caps of each group and the cmfb sense bypass, each top on its own track."""
+    source = [(group_cap(SLICE["source_cap"], GROUPS[group]), "sp" + group, "sn" + group)
+              for group in GROUPS]
+    cross = []
+    for group in GROUPS:
+        side = group_cap(SLICE["cross_cap"], GROUPS[group])
+        cross += [(side, "inp", "dp" + group), (side, "inn", "dn" + group)]
+    bypass = [(4.0, "fp", "sense"), (4.0, "fn", "sense")]
+    for name, units in (("source_caps", source), ("cross_caps", cross + bypass)):
+        band = Band(name)
+        slot = snap(max(size for size, _, _ in units) + 0.4)
+        found, right = mim_row(band.canvas, 0, slot, 1.5, units)
+        band.add(found)
+        floor.place(band, upper=True)
 
 
-def draw(path):
-    canvas = Canvas("integ")
+def draw(path, name="integ", notas=1):
+    canvas = Canvas(name)
     base = Floor(canvas)
     width = ota(base)
     axis = width / 2
 
-    support_width = 34.0
-    middle = Floor(canvas, x=axis - support_width / 2, y=base.y)
-    support(middle, support_width)
-    clamp_floor = Floor(canvas, y=middle.y)
-    clamp(clamp_floor, axis)
+    rows = support_rows(notas)
+    support_width = max(row_width(parts, row_gap(name)) for name, _, parts, _ in rows) + 2.0
+    middle = Floor(canvas, x=0.0, y=base.y)
+    support(middle, axis, rows)
 
     array = Floor(canvas, x=axis + support_width / 2 + 6.0, y=base.y)
     c2_array(array)
     small_caps(array)
 
     # outputs' and inputs' columns between quiet ones
-    finish(canvas, [base, middle, clamp_floor, array], PORTS, axis,
+    finish(canvas, [base, middle, array], PORTS, axis,
            first=["inp", "vss", "outp", "outn", "vdd", "inn"])
     canvas.library.write_gds(path)
     (x0, y0), (x1, y1) = canvas.bbox()
-    print("integ %.2f x %.2f um" % (x1 - x0, y1 - y0))
+    print("%s %.2f x %.2f um" % (name, x1 - x0, y1 - y0))
 
+
+# the cells of ip/integ.sp, by the notas of their cmfb
+VARIANTS = {"integ": 1, "integ_n1": 6, "integ_n4": 2}
 
 if __name__ == "__main__":
-    draw(sys.argv[1] if len(sys.argv) > 1 else "build/integ.gds")
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build"
+    for cell, count in VARIANTS.items():
+        draw("%s/%s.gds" % (folder, cell), cell, count)
