@@ -31,7 +31,7 @@ crossings:
 	python3 -m panflf.crossings build/crossings/spec/values.csv build/crossings.log \
 		--corners $(CROSSINGS) --command "$(CROSSING_RUN)" --out doc/crossings.md
 
-# the drawn integrator cell and its picture; signoff/integ.toml checks the GDS
+# the drawn integrator cells and the picture of integ; signoff/integ.toml checks the GDS
 layout:
 	mkdir -p build
 	python3 layout/integ.py build

@@ -1,4 +1,4 @@
-"""The integ cell of ip/integ.sp, drawn for sky130A with gdstk."""
+"""The integ cell of ip/integ.sp and its variants, drawn for sky130A with gdstk."""
 
 import sys
 from collections import OrderedDict
@@ -489,6 +489,7 @@ PORTS = ["outp", "outn", "inp", "inn", "vdd", "vss", "vref", "tn0", "tn1", "tn2"
 # cell's axis; the one-slice group sits alone on the axis
 HALF = ["0", "8", "0", "4", "0", "8", "0", "2", "0", "8", "0", "4", "0", "8", "0", "1"]
 ORDER = HALF + HALF[-2::-1]
+assert all(ORDER.count(group) == slices for group, slices in GROUPS.items())
 SLICE_PITCH = 6.0
 
 
@@ -607,9 +608,11 @@ def ota(floor):
             SLICE["ncascode"][0] / SLICE["ncascode"][2],
             max(SLICE["pcascode"][0] / SLICE["pcascode"][2], share_width),
             max(SLICE["load"][0] / SLICE["load"][2], share_width))
-    orders = {"pairs": dict(above_order=["inp", "inn"]),
-              "ncascodes": dict(below_order=["outp", "outn"]),
-              "pcascodes": dict(below_order=["outp", "outn"])}
+    # each input and output track has one supply track and its partner beside it,
+    # so that both sides of the pair see the same neighbours
+    orders = {"pairs": dict(above_order=["vss", "inp", "inn", "vdd"], shields=["vss", "vdd"]),
+              "ncascodes": dict(below_order=["vss", "outp", "outn", "vdd"], shields=["vss", "vdd"]),
+              "pcascodes": dict(below_order=["vdd", "outp", "outn", "vss"], shields=["vss"])}
     wells = ["n" if KIND[name].startswith("pfet") else "p" for name in ("tail", "pair", "ncascode", "pcascode", "load")]
     for band, well, top in zip(bands, wells, tops):
         well_and_taps(band, well, right, top)
@@ -806,7 +809,7 @@ def small_caps(floor):
         slot = snap(max(size for size, _, _ in units) + 0.4)
         found, right = mim_row(band.canvas, 0, slot, 1.5, units)
         band.add(found)
-        floor.place(band, upper=True)
+        floor.place(band, upper=True, above_order=["vss", "inp", "inn", "vdd"], shields=["vss", "vdd"])
 
 
 def draw(path, name="integ", notas=1):
@@ -824,9 +827,9 @@ def draw(path, name="integ", notas=1):
     c2_array(array)
     small_caps(array)
 
-    # outputs' and inputs' columns between quiet ones
+    # outputs' and inputs' columns between quiet ones, tcm and vref at the ends
     finish(canvas, [base, middle, array], PORTS, axis,
-           first=["inp", "vss", "outp", "outn", "vdd", "inn"])
+           first=["tcm", "inp", "vss", "outp", "outn", "vdd", "inn", "vref"])
     canvas.library.write_gds(path)
     (x0, y0), (x1, y1) = canvas.bbox()
     print("%s %.2f x %.2f um" % (name, x1 - x0, y1 - y0))

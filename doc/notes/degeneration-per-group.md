@@ -12,3 +12,8 @@ Fix: the cell draws each group's resistor as ota_group.sp writes it, straight an
 in one common-centroid row above the OTA. Interdigitating the degeneration with the
 pairs needs the slice written with one 0.35 um resistor a slice (48.19 um long, as
 the 1-slice group already is), which is the slice owner's change.
+
+With the centre-fed slice each group has two resistors, sp to mid and sn to mid, of
+w 0.345 per slice and l 19. The cell still draws them once a group, the 16, 8 and 4
+slice groups' as two halves about the axis in common centroid, and the 1 and 2 slice
+groups' (0.35 and 0.69 um) whole, as mirror images.

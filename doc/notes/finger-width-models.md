@@ -21,3 +21,22 @@ cell draws it (repeated instances at the finger widths), and write the reference
 in loadbias.sp and bias.sp at the same finger widths, then re-centre the bias. The
 cell's transconductance is 6% under the schematic at every corner, which also
 comes from the finger widths.
+
+## With the cascoded slice
+
+The second cut of the cell, drawn for the cascoded, centre-fed slice, reads 1.50 V at
+tt and 1.40 to 1.60 V at the other corners against 0.84 to 0.93 V for the schematic,
+so the cause is unchanged.
+
+An nf count fixes the schematic's side of it without breaking LVS. In a scratch copy,
+`signoff extract` matched one schematic nfet_01v8 of w 8 nf 4 against four drawn
+fingers of w 2, and also matched it with nf 2, nf 8 or no nf, while w 6 nf 4 and
+w 2 nf 4 failed. The match merges parallel fingers and compares total widths, so it
+ignores nf and reads w as the device's total. The models bin on w / nf, so nf is what
+makes the schematic simulate like the drawing. With nf = the cell's finger count on
+each device of ota_slice (slices for the pair, NMOS cascode and load, twice that for
+the tail and PMOS cascode), the schematic reads 1.47 V and 321 uS at tt, close to the
+extracted 1.50 V and 309 uS. The nf counts therefore belong in ota_group.sp, and the
+bias references in loadbias.sp and bias.sp must be written at the same finger widths
+before the level comes back to vref. ota_group.sp is left without nf here, since the
+bias has to move with it.

@@ -8,4 +8,4 @@ top plate lies between them.
 Fix: each row's top plates take a 1.2 um met4 strap across their middle, with the
 via3s only under it, and the ground track runs between the two outputs' tracks in
 each channel. The array alone now reads 45 fF, and the whole cell 123 fF between
-outp and outn.
+outp and outn on the first cut and 119.5 fF on the second.
