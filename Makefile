@@ -1,10 +1,11 @@
 # panflf: fifth-order elliptic gm-C anti-alias filter on SKY130
 
 CONFIG := signoff/panflf.toml
+CONFIGS := signoff/integ.toml signoff/panflf.toml
 RUNS := build/signoff/panflf.sim.ac/spec/ac/tt
 PYTHON_EXE ?= python3
 
-.PHONY: response test pytest signoff prototype gmid crossings layout clean
+.PHONY: response test pytest signoff gds prototype gmid crossings layout clean
 
 # main job: the whole filter at typical, and its response plot
 response:
@@ -17,8 +18,13 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration runs whole, and any that fails fails the target
+signoff: gds
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+gds:
+	mkdir -p build
+	python3 layout/integ.py build
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_typ,ff_hot_low,tt_low,tt_high,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
@@ -32,9 +38,7 @@ crossings:
 		--corners $(CROSSINGS) --command "$(CROSSING_RUN)" --out doc/crossings.md
 
 # the drawn integrator cells and the picture of integ; signoff/integ.toml checks the GDS
-layout:
-	mkdir -p build
-	python3 layout/integ.py build
+layout: gds
 	$(PYTHON_EXE) layout/snapshot.py build/integ.gds doc/integ_layout.png
 
 prototype:
