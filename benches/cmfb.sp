@@ -1,4 +1,4 @@
-* panflf cmfb: common-mode loop gain broken at the share line, nodes 1, 2 and the output
+* panflf cmfb: common-mode loop gain broken at the share line, and a common-mode step, nodes 1, 2 and the output
 .param vdd=1.8
 .include ../ip/ota.sp
 .include ../ip/ota_a3.sp
@@ -8,6 +8,8 @@
 .include ../ip/loadbias.sp
 .include ../ip/bias.sp
 .include ../ip/casbias.sp
+.include ../ip/clamp.sp
+.include ../ip/clampbias.sp
 
 vsupply vdd 0 {vdd}
 vrefsrc vrefs 0 1.0
@@ -20,12 +22,14 @@ vtrim3 trim3 0 0
 xbias vdd 0 vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng bias
 xloads vdd 0 tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
 xcasbias vcn vref tn0 vdd 0 casbias
+xclampbias vnf vref tn0 vdd 0 clampbias
 
 * node 2: its OTA, negr unit, C2 array, the inputs of the next two OTAs
 xcm2 a2 b2 vref lcx2 vdd 0 tn0 vcp cmfb notas=1
 vbreak2 lcy2 lcx2 dc 0 ac 1
 xota2 a2 b2 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy2 vcp vcn ota
 xneg2 a2 b2 vng 0 negr
+xclamp2 a2 b2 vnf vdd 0 clamp
 xcf2p a2 b2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcf2n b2 a2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcg2p a2 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -40,7 +44,7 @@ vlch lch 0 0.7
 xcm1 a1 b1 vref lcx1 vdd 0 tn0 vcp cmfb notas=6
 vbreak1 lcy1 lcx1 dc 0 ac 1
 xin1 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn ota
-xfb1 a1 b1 b1 a1 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn ota scale=0.984
+xfb1 a1 b1 b1 a1 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn ota scale=0.9896
 xfb2 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn ota
 xfb3 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn ota
 xfb4 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn ota
@@ -51,6 +55,7 @@ xneg1c a1 b1 vng 0 negr
 xneg1d a1 b1 vng 0 negr
 xneg1e a1 b1 vng 0 negr
 xneg1f a1 b1 vng 0 negr
+xclamp1 a1 b1 vnf vdd 0 clamp
 xcf1p a1 b1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcf1n b1 a1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcg1p a1 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -71,6 +76,14 @@ xa5o ao bo cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp vcn ota
 cloadp ao 0 1p
 cloadn bo 0 1p
 
+* common-mode steps of 2 uA a side at 1 us, a tenth of a node's share current
+istep1p a1 0 dc 0 pulse(0 2u 1u 2n 2n 1 2)
+istep1n b1 0 dc 0 pulse(0 2u 1u 2n 2n 1 2)
+istep2p a2 0 dc 0 pulse(0 2u 1u 2n 2n 1 2)
+istep2n b2 0 dc 0 pulse(0 2u 1u 2n 2n 1 2)
+istepop ao 0 dc 0 pulse(0 2u 1u 2n 2n 1 2)
+istepon bo 0 dc 0 pulse(0 2u 1u 2n 2n 1 2)
+
 .control
 ac dec 40 1e3 1e9
 set least = 180
@@ -89,4 +102,24 @@ foreach node 1 2 o
   end
 end
 echo "pm_deg = $least"
+
+* step response: time from the step until each level stays within 10% of its
+* move from before the step; the loops close through the 0 V break sources
+tran 1n 2.5u
+set slowest = 0
+foreach node 1 2 o
+  let level = (v(a$node) + v(b$node))/2
+  meas tran before_$node find level at=0.99u
+  meas tran after_$node find level at=2.5u
+  let band = 0.1*abs(after_$node - before_$node)
+  let outside = abs(level - after_$node) gt band
+  let settle_ns = 1e9*(vecmax(time*outside) - 1u)
+  let move_mv = 1e3*(after_$node - before_$node)
+  echo "step_move_mv_$node = $&move_mv"
+  echo "step_settle_ns_$node = $&settle_ns"
+  if settle_ns > $slowest
+    set slowest = "$&settle_ns"
+  end
+end
+echo "step_settle_ns = $slowest"
 .endc
