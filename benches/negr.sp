@@ -97,6 +97,13 @@ einn4 i4n cm f4 0 -0.5
 op
 let supply = v(vdd)
 set vsup = "$&supply"
+
+* each clamp's conductance across its node at code 7, in units of the 300 uS G,
+* against the nodes' loss budget of 0.002 G
+foreach node 1 2 4
+  let clamp_loss = (@m.xclamp{$node}.xclampp.msky130_fd_pr__pfet_01v8_lvt[gds] + @m.xclamp{$node}.xclampn.msky130_fd_pr__pfet_01v8_lvt[gds])/300u
+  echo "clamp_loss_g_{$node} = $&clamp_loss"
+end
 set ratio_max = 0
 
 foreach code 0 7 15

@@ -144,3 +144,108 @@ A second review of the plan added one case.
        integrator node now has a soft differential clamp with its knee near
        0.4 V, and the residual is under 1 uV.
      - ``overload`` at every corner, the project's own row ``overload_recovery``.
+
+The review of the first transistor cut simulated the landed circuit and worked a
+pass on the revised plan by hand. Its cases, with what the second cut does:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 18
+     - Output noise 218 uV at ss_hot against 200 uV. The split tails carried 40%
+       of the noise power and the short loads 25%.
+     - misses the noise row
+     - The tail enters at the centre of the degeneration, so its noise is
+       common-mode, and the loads run at L 1 with a resistor in each source.
+       NOISE_FIGURE
+     - ``noise`` at ss_hot.
+   * - 19
+     - Native node gain 95 put the negr ratio at 0.92 at ff_cold, and 3 of 16
+       mismatch samples reached 1.0. The old bench held its OTA open loop, so
+       offset inflated g_out.
+     - breaks the negr row under mismatch
+     - An NMOS cascode on each pair drain, its gate from a replica of the pair's
+       sources, raises the native gain to NATIVE_GAIN. The negr now runs at a low
+       ratio, with its tail, diode and mirror long and in strong inversion. The
+       bench reads codes 0, 7 and 15 on nodes 1, 2 and 4 (node 4 in both modes)
+       with each node's offset servoed to zero. NEGR_FIGURE
+     - ``negr`` at every corner; the project row ``negr_mismatch`` (16 samples at
+       ff_cold); ``negr_latch``.
+   * - 20
+     - ff transistors with high passives at -20 C and 1.9 V gave 1.01 dB, because
+       node 1's parasitic share was twice the others'.
+     - breaks the ripple row at an allowed crossing
+     - TAU_FIX
+     - ``make crossings`` (corner ``ff_highrc_cold``); doc/crossings.md.
+   * - 21
+     - At typical process the ripple rose from 0.63 dB at 1.8 V to 0.80 dB at
+       1.7 V.
+     - degrades ripple margin
+     - SUPPLY_FIX
+     - The project row ``ripple_supply`` (1.7 and 1.9 V at every corner).
+   * - 22
+     - A burst of 800 mVpp at cutoff left ss_cold oscillating at about 150 mV.
+     - the filter locks up after an overload
+     - The clamp's knee now tracks the slices' linear range (case 29), and the
+       bench drives twice full scale and reads the output 1 to 2 us after the
+       burst. OVERLOAD_FIGURE
+     - The project row ``overload_recovery`` at every corner.
+   * - 23
+     - ss_hot needed code 15 and ff_cold code 1, with no room for G mismatch or
+       drawn capacitance.
+     - would miss the cutoff row after extraction
+     - The base group is 16 slices (codes give 16 to 31) and R_D is re-centred.
+       TRIM_FIGURE
+     - ``trim`` and the project rows ``trim_room_top`` and ``trim_room_bottom``.
+   * - 24
+     - The best-code search read f3 on a 40-a-decade grid, 0.5% off.
+     - degrades the cutoff row
+     - The bisection compares the gain at the target with the 100 kHz gain, and
+       the last two codes are read by linear interpolation on a 0.5% grid. No
+       bench lets a measurement fail any more.
+     - ``tests/test_bestcode.py`` checks the grid against the prototype's response
+       (under 0.05% across the window).
+   * - 25
+     - The start-up bench settled each trace against its own final value.
+     - hides a start-up fault
+     - Every common-mode level must settle within 50 mV of vref and the 1 MHz
+       gain within 0.05 dB of a final value that lies within 1 dB of unity.
+       STARTUP_FIGURE
+     - ``startup`` at every corner; ``tests/test_measure.py``.
+   * - 26
+     - At gm/ID 11 the power would reach 7.8 to 8.3 mW.
+     - breaks the power row
+     - Pairs stay near gm/ID 13; the trim range carries the G spread. POWER_FIGURE
+     - ``power`` at tt.
+   * - 27
+     - A cascode with its gate fixed leaves the input OTA 0.70 V short at ss_hot
+       and 1.05 V input common mode.
+     - breaks THD and headroom
+     - The cascode gate comes from ip/casbias.sp, a pair replica on vref plus a
+       res_high_po drop, so the pair's drain follows its sources. CASCODE_FIGURE
+     - The project row ``thd_input_cm`` (0.95 and 1.05 V at every corner);
+       ``slice`` prints the margins.
+   * - 28
+     - A centre-fed tail drops I R / 2, which leaves it near 0.07 to 0.09 V at the
+       slow corners with 0.95 V input common mode.
+     - breaks the noise fix where noise is judged
+     - HEADROOM_FIX
+     - ``slice`` margins at ss_hot and ss_cold with ``--at vincm=0.95,1.05``.
+   * - 29
+     - A bare-threshold clamp's knee rises when cold while the slice's linear range
+       falls, so no size works at both ss_cold and ss_hot.
+     - breaks overload recovery or the ripple
+     - Each clamp is a PMOS pair across the node whose gates sit a level shift
+       I_f R_f under the opposite output. A replica loop in ip/clampbias.sp sets
+       I_f so that the knee is V_K = I_K R_K, with I_K from the tail line and R_K
+       of the degeneration's material, which is the slices' I / G_s. V_K reads
+       262 mV at ss_cold, 325 mV at tt and 348 mV at ss_hot. Each clamp device
+       leaks 5 to 10 nS at the quiescent point, under 0.0001 G against the 0.002 G
+       budget.
+     - ``overload_recovery``; ``ac`` at ss_hot.
