@@ -12,7 +12,7 @@ vinn30 sn tonen dc 0 sin(0 -0.05 30e6 2u)
 
 .control
 save vinp vinn voutp voutn
-tran 0.25n 8u 0 0.5n
+tran 0.25n 6u 0 0.5n
 let in = v(vinp) - v(vinn)
 let out = v(voutp) - v(voutn)
 wrdata function.txt in out
