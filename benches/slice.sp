@@ -1,6 +1,6 @@
 * panflf slice: one OTA at trim code 7 (23 slices), its G, native node gain, noise and saturation margins
 .param vdd=1.8
-.param incm=1.0 peak=0 outpeak=0
+.param vincm=1.0 peak=0 outpeak=0
 .include ../ip/ota.sp
 .include ../ip/cmfb.sp
 .include ../ip/loadbias.sp
@@ -21,8 +21,8 @@ xcasbias vcn vref tn0 vdd 0 casbias
 * OTA with its outputs held at 1.0 V, for G and the output noise current
 xheld heldp heldn inp inn vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcheld vcp vcn ota
 xcmheld heldp heldn vref lcheld vdd 0 tn0 vcp cmfb notas=1
-vinp inp 0 dc {incm + peak} ac 0.5
-vinn inn 0 dc {incm - peak} ac -0.5
+vinp inp 0 dc {vincm + peak} ac 0.5
+vinn inn 0 dc {vincm - peak} ac -0.5
 vheldp heldp 0 {1.0 - outpeak}
 vheldn heldn 0 {1.0 + outpeak}
 hnoise noiseout 0 poly(2) vheldp vheldn 0 0.5 -0.5
@@ -47,7 +47,7 @@ foreach group xbase xtrim1 xtrim2 xtrim4
   let margin = 1e3*(@m.xheld.{$group}.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xheld.{$group}.xtail.msky130_fd_pr__nfet_01v8[vdsat])
   let tail_mv = min(tail_mv, margin)
   foreach side p n
-    let margin = 1e3*(@m.xheld.{$group}.xncasc{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xheld.{$group}.xncasc{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let margin = 1e3*(@m.xheld.{$group}.xncasc{$side}.msky130_fd_pr__nfet_01v8[vds] - @m.xheld.{$group}.xncasc{$side}.msky130_fd_pr__nfet_01v8[vdsat])
     let ncasc_mv = min(ncasc_mv, margin)
     let margin = 1e3*(@m.xheld.{$group}.xpair{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xheld.{$group}.xpair{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     let pair_mv = min(pair_mv, margin)

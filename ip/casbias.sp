@@ -14,10 +14,10 @@ xsource vcn pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 
 * The shift is the pairs' VDS. It is a res_high_po like the degeneration, so
 * the drop follows the slice's I R and the pairs keep their margin at any corner.
-xshift shift rs vss sky130_fd_pr__res_high_po w=0.35 l=75
+xshift shift rs vss sky130_fd_pr__res_high_po w=0.35 l=89
 
 * cascode copy, diode-connected
-xcopy vcn vcn shift vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xcopy vcn vcn shift vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * bypass, about 0.5 pF
 xbypass vcn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15

@@ -18,8 +18,8 @@ xclamp outp outn vnf vdd vss clamp
 
 * C2 array: two floating halves in antiparallel, so both outputs see the same
 * bottom plate, and a grounded part that sets the common-mode loop's dominant pole
-xcfloatp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.934 l=23.934
-xcfloatn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.934 l=23.934
+xcfloatp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.814 l=23.814
+xcfloatn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.814 l=23.814
 xcgroundp outp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcgroundn outn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends integ

@@ -3,9 +3,9 @@
 .subckt loadbias vdd vss tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8
 * replica, four slice sides: tail on tn0 into a cascoded diode load; its tail
 * sits at 0.6 V against 0.36 V in the OTAs, and the cmfb share takes up the few percent
-xtail lp0 tn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcasc lp0 vcp mid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xload mid lp0 src vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtail lp0 tn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcasc lp0 vcp mid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xload mid lp0 src vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdegen vdd src vss sky130_fd_pr__res_high_po w=1.4 l=7
 
 * trim switches

@@ -30,29 +30,29 @@ xneg1c n1p n1n vng vss negr
 xneg1d n1p n1n vng vss negr
 xneg1e n1p n1n vng vss negr
 xneg1f n1p n1n vng vss negr
-xc1p n1p n1n sky130_fd_pr__cap_mim_m3_1 w=15.347 l=15.347
-xc1n n1n n1p sky130_fd_pr__cap_mim_m3_1 w=15.347 l=15.347
+xc1p n1p n1n sky130_fd_pr__cap_mim_m3_1 w=15.404 l=15.404
+xc1n n1n n1p sky130_fd_pr__cap_mim_m3_1 w=15.404 l=15.404
 
 * nodes 2 to 5
 xint2 n2p n2n n1p n1n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc2 tn0 vnf integ notas=1
 
 xint3 n3p n3n n2p n2n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc3 tn0 vnf integ notas=1
-xc3p n3p n3n sky130_fd_pr__cap_mim_m3_1 w=32.258 l=32.258
-xc3n n3n n3p sky130_fd_pr__cap_mim_m3_1 w=32.258 l=32.258
+xc3p n3p n3n sky130_fd_pr__cap_mim_m3_1 w=32.448 l=32.448
+xc3n n3n n3p sky130_fd_pr__cap_mim_m3_1 w=32.448 l=32.448
 
 * node 4 takes its lines through the test-mode network, which swaps its
 * input OTA for the test OTA cross-wired from node 5
 xint4 n4p n4n n3p n3n vdd vss vref ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 vcp vcn nvng lc4 tn0 vnf integ notas=2
-xtest4 n4p n4n n5n n5p vdd vss ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 lc4 vcp vcn ota
+xtest4 n4p n4n n5n n5p vdd vss ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tlc4 vcp tvcn ota
 xneg4t n4p n4n tvng vss negr
-xc4p n4p n4n sky130_fd_pr__cap_mim_m3_1 w=34.106 l=34.106
-xc4n n4n n4p sky130_fd_pr__cap_mim_m3_1 w=34.106 l=34.106
+xc4p n4p n4n sky130_fd_pr__cap_mim_m3_1 w=34.451 l=34.451
+xc4n n4n n4p sky130_fd_pr__cap_mim_m3_1 w=34.451 l=34.451
 xtestsw vdd vss test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng n4p n4n n5p n5n
-+ ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc testsw
++ ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc vcn tvcn lc4 tlc4 testsw
 
 xint5 n5p n5n n4p n4n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc5 tn0 vnf integ notas=1
-xc5p n5p n5n sky130_fd_pr__cap_mim_m3_1 w=59.589 l=59.589
-xc5n n5n n5p sky130_fd_pr__cap_mim_m3_1 w=59.589 l=59.589
+xc5p n5p n5n sky130_fd_pr__cap_mim_m3_1 w=59.612 l=59.612
+xc5n n5n n5p sky130_fd_pr__cap_mim_m3_1 w=59.612 l=59.612
 
 * output: alpha1 through the attenuator, alpha3, alpha5, into a diode-connected load OTA
 xatten n1p n1n a1p a1n vss atten

@@ -23,7 +23,7 @@ xtestoff tested on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 .subckt testsw vdd vss test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng v4p v4n v5p v5n
 + ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng
-+ ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc
++ ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc vcn tvcn lc tlc
 
 * mode inverters
 xtestbp testb test vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,6 +43,19 @@ xlp1 lp1 nlp1 tlp1 vdd vss testi testb testsw_load
 xlp2 lp2 nlp2 tlp2 vdd vss testi testb testsw_load
 xlp4 lp4 nlp4 tlp4 vdd vss testi testb testsw_load
 xlp8 lp8 nlp8 tlp8 vdd vss testi testb testsw_load
+
+* test OTA's share of the node-4 common-mode line
+* Held at vdd in normal mode, since the idle OTA has no tail to take the share's
+* current, which pushed the node-4 loop to the end of its range.
+xlc lc unusedlc tlc vdd vss testi testb testsw_load
+
+* test OTA's NMOS cascode line
+* Held at vss in normal mode. With its tails off, cascodes left on the shared
+* line would tie the idle pair's drains to node 4, and the pair's gate caps
+* would couple node 5 into node 4 (about 30 fF, 6 mrad on both nodes).
+xvcnp tvcn testb vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcnn tvcn testi vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcnoff tvcn testb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * kick delay
 * The 0.42/1 PMOS on tlp0 takes the 0.1 pF delay capacitor to the inverter

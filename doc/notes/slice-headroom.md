@@ -1,6 +1,6 @@
 # Slice headroom at the slow corners
 
-The stack of one slice, from the bottom: the centre-fed tail, half the degeneration (about 105 mV at tt), the LVT pair, the NMOS cascode whose gate line comes from casbias, then the PMOS cascode and the degenerated load. The table gives the least vds - vdsat over both sides and all active groups of one OTA at code 7, from `signoff sim signoff/panflf.toml slice --corner CORNER --at incm=0.95,1.05 --at peak=0.1 --at outpeak=-0.1,0.1`. The peak is 0.1 V a side at the inputs and at the held outputs, which is full scale.
+The stack of one slice, from the bottom: the centre-fed tail, half the degeneration (about 105 mV at tt), the LVT pair, the NMOS cascode whose gate line comes from casbias, then the PMOS cascode and the degenerated load. The table gives the least vds - vdsat over both sides and all active groups of one OTA at code 7, from `signoff sim signoff/panflf.toml slice --corner CORNER --at vincm=0.95,1.05 --at peak=0.1 --at outpeak=-0.1,0.1`. The peak is 0.1 V a side at the inputs and at the held outputs, which is full scale.
 
 | Corner | Input common mode | Tail (mV) | Pair (mV) | NMOS cascode (mV) | PMOS cascode (mV) | Load (mV) |
 |---|---|---|---|---|---|---|
