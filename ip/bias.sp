@@ -168,38 +168,38 @@ xtrim4 vdd vss trim2 tn0 tn4 bias_trim
 xtrim8 vdd vss trim3 tn0 tn8 bias_trim
 
 * negr line: 17 + code units of about 85 nA, W kept above the narrow bin
-xnegunit1 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit2 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit3 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit4 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit5 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit6 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit7 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit8 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit9 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit10 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit11 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit12 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit13 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit14 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit15 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit16 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit17 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit18 negsum tn1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit19 negsum tn2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit20 negsum tn2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit21 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit22 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit23 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit24 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit25 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit26 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit27 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit28 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit29 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit30 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit31 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit32 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=10.8 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit1 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit2 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit3 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit4 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit5 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit6 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit7 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit8 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit9 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit10 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit11 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit12 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit13 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit14 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit15 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit16 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit17 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit18 negsum tn1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit19 negsum tn2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit20 negsum tn2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit21 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit22 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit23 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit24 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit25 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit26 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit27 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit28 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit29 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit30 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit31 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit32 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * 4:1 into a copy of the negr tail, 0.5 uA at code 7
 xnegmirror1 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

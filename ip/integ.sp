@@ -17,9 +17,24 @@ xcmfb outp outn vref lc vdd vss tcm vcp cmfb notas={notas}
 xclamp outp outn vnf vdd vss clamp
 
 * C2 array: two floating halves in antiparallel, so both outputs see the same
-* bottom plate, and a grounded part that sets the common-mode loop's dominant pole
-xcfloatp outp outn sky130_fd_pr__cap_mim_m3_1 w=23.814 l=23.814
-xcfloatn outn outp sky130_fd_pr__cap_mim_m3_1 w=23.814 l=23.814
-xcgroundp outp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcgroundn outn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* bottom plate, and a grounded part that sets the common-mode loop's dominant pole.
+* Every node capacitor is built from the same 9.53 um unit, so the MIM's edge
+* term moves all five taus alike over the cap corners; one small trim unit a
+* side sets the value.
+xcfloatp1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp2 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp3 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp4 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp5 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp6 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatptrim outp outn sky130_fd_pr__cap_mim_m3_1 w=3.772 l=3.772
+xcfloatn1 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn2 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn3 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn4 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn5 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn6 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatntrim outn outp sky130_fd_pr__cap_mim_m3_1 w=3.772 l=3.772
+xcgroundp outp vss sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcgroundn outn vss sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 .ends integ

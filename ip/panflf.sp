@@ -30,29 +30,155 @@ xneg1c n1p n1n vng vss negr
 xneg1d n1p n1n vng vss negr
 xneg1e n1p n1n vng vss negr
 xneg1f n1p n1n vng vss negr
-xc1p n1p n1n sky130_fd_pr__cap_mim_m3_1 w=15.404 l=15.404
-xc1n n1n n1p sky130_fd_pr__cap_mim_m3_1 w=15.404 l=15.404
+xc1p1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc1p2 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc1ptrim n1p n1n sky130_fd_pr__cap_mim_m3_1 w=7.097 l=7.097
+xc1n1 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc1n2 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc1ntrim n1n n1p sky130_fd_pr__cap_mim_m3_1 w=7.097 l=7.097
 
 * nodes 2 to 5
 xint2 n2p n2n n1p n1n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc2 tn0 vnf integ notas=1
 
 xint3 n3p n3n n2p n2n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc3 tn0 vnf integ notas=1
-xc3p n3p n3n sky130_fd_pr__cap_mim_m3_1 w=32.448 l=32.448
-xc3n n3n n3p sky130_fd_pr__cap_mim_m3_1 w=32.448 l=32.448
+xc3p1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3p2 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3p3 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3p4 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3p5 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3p6 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3p7 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3p8 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3p9 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3p10 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3p11 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3ptrim n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.379 l=5.379
+xc3n1 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3n2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3n3 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3n4 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3n5 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3n6 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3n7 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3n8 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3n9 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3n10 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3n11 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc3ntrim n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.379 l=5.379
 
 * node 4 takes its lines through the test-mode network, which swaps its
 * input OTA for the test OTA cross-wired from node 5
 xint4 n4p n4n n3p n3n vdd vss vref ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 vcp vcn nvng lc4 tn0 vnf integ notas=2
 xtest4 n4p n4n n5n n5p vdd vss ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tlc4 vcp tvcn ota
 xneg4t n4p n4n tvng vss negr
-xc4p n4p n4n sky130_fd_pr__cap_mim_m3_1 w=34.451 l=34.451
-xc4n n4n n4p sky130_fd_pr__cap_mim_m3_1 w=34.451 l=34.451
+xc4p1 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4p2 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4p3 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4p4 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4p5 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4p6 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4p7 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4p8 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4p9 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4p10 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4p11 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4p12 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4ptrim n4p n4n sky130_fd_pr__cap_mim_m3_1 w=8.368 l=8.368
+xc4n1 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4n2 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4n3 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4n4 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4n5 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4n6 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4n7 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4n8 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4n9 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4n10 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4n11 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4n12 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc4ntrim n4n n4p sky130_fd_pr__cap_mim_m3_1 w=8.368 l=8.368
 xtestsw vdd vss test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng n4p n4n n5p n5n
 + ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc vcn tvcn lc4 tlc4 testsw
 
 xint5 n5p n5n n4p n4n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc5 tn0 vnf integ notas=1
-xc5p n5p n5n sky130_fd_pr__cap_mim_m3_1 w=59.612 l=59.612
-xc5n n5n n5p sky130_fd_pr__cap_mim_m3_1 w=59.612 l=59.612
+xc5p1 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p2 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p3 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p4 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p5 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p6 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p7 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p8 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p9 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p10 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p11 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p12 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p13 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p14 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p15 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p16 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p17 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p18 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p19 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p20 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p21 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p22 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p23 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p24 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p25 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p26 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p27 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p28 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p29 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p30 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p31 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p32 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p33 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p34 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p35 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p36 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p37 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5p38 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5ptrim n5p n5n sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
+xc5n1 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n2 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n3 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n4 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n5 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n6 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n7 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n8 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n9 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n10 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n11 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n12 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n13 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n14 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n15 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n16 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n17 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n18 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n19 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n20 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n21 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n22 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n23 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n24 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n25 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n26 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n27 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n28 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n29 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n30 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n31 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n32 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n33 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n34 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n35 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n36 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n37 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5n38 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5ntrim n5n n5p sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
 
 * output: alpha1 through the attenuator, alpha3, alpha5, into a diode-connected load OTA
 xatten n1p n1n a1p a1n vss atten

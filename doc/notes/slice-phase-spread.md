@@ -6,8 +6,10 @@ With the capacitors calibrated at tt and code 7 (taus within 0.03%), the ac benc
 
 ## Cause
 
-The slice's excess phase at 10 MHz moves with the corner, from -4.4 mrad (lead) at ss_hot and -3.9 at ss_cold to +0.8 at ff_cold at code 7 (slice bench). The source capacitor cancels the gate-capacitance lag at tt only, because the two terms follow the resistor, the pair's gm and the MIM differently. The integrators' own phase errors at tt also reach -2.5 mrad on nodes 2 and 4 and +2.3 on node 5 against the 0.5 mrad budget, and node 1's residual was set through the self-feedback scale (0.9896) at tt only.
+The slice's excess phase at 10 MHz moved with the corner, from -4.4 mrad (lead) at ss_hot and -3.9 at ss_cold to +0.8 at ff_cold at code 7 (slice bench). Taking the cancellations out one at a time on the slice bench showed why. Without the MIM source capacitor the slice lagged 8.1 to 9.3 mrad at every corner, and the capacitor's lead followed the R C product of res_high_po and MIM (10.1 mrad at tt, 13.7 at ss_hot, 7.2 at ff_cold), which moves by the same 0.75 to 1.36 as the cutoff. The MIM cross caps on the drains spread the same way (1.1 to 3.0 mrad). About 4 mrad of the lag was the LVT cascode's pole (3.1 to 5.1 mrad over the corners).
 
 ## Fix
 
-Not done yet. The lag to be cancelled should be made small before it is cancelled: a shorter pair or a smaller Cgs into the degeneration, so that the source capacitor carries a few mrad rather than eight. The node losses of nodes 2, 4 and 5 then need the same per-node check as node 1 and the parasitic shares matched with dummies.
+The lag is now cancelled by gate capacitance. An LVT device at the pair's length, with its gate on one input and its source and drain on the other side's source, puts a zero on the degenerated sources. Its channel sits at the pair's own overdrive, so it follows Cox as the pair's Cgs does, and because the bias loop holds G_s R_D fixed, gm R of the pair is the same at every corner. One such cap cancels both the gate-capacitance lag and the gate-drain feedthrough, so the MIM source and cross caps are gone. A regular nfet_01v8 cascode at L 0.15 replaces the LVT at 0.35 and takes about 1 mrad off its pole. At a third of the pair's gate area the slice bench reads 0.53 mrad at tt, 0.55 at ss_hot, 0.59 at ss_cold and 0.70 at ff_cold (code 7), a spread of 0.17 mrad. The small lag that is left offsets part of the nodes' loss lead.
+
+The gate caps sit exactly at the cancellation point of the pair's input admittance, so they add no conductance to the driving node, only gate capacitance, which the node calibration takes out.
