@@ -30,27 +30,43 @@ MIM_TRACK_WIDTH = 0.4
 # Sizes of one unit slice as ip/ota_group.sp writes them for slices=1. A
 # device is (width, length, fingers), drawn as fingers of width / fingers in
 # every slice; a group's wide device in the schematic is these fingers in
-# parallel. Resistors and capacitors are drawn once a group, sized from the
-# same entries as the schematic's formulas.
+# parallel. Resistors are drawn once a group, sized from the same entries as
+# the schematic's formulas.
 SLICE = {
     "pair": (2.4, 1.0, 1),
-    "ncascode": (1.5, 0.35, 1),
-    "tail": (8.0, 2.0, 2),
-    "pcascode": (8.0, 0.5, 2),
+    "cross": (0.768, 1.0, 1),
+    "ncascode": (1.5, 0.15, 1),
+    "tail": (8.0, 2.0, 1),
+    "pcascode": (8.0, 0.5, 1),
     "load": (3.0, 1.0, 1),
-    "degeneration": (0.345, 19.0),
+    "degeneration": (0.345, 17.2),
     "load_degeneration": (0.35, 7.0),
-    "source_cap": 1.78,
-    "cross_cap": 0.6,
 }
-KIND = {"pair": "nfet_lvt", "ncascode": "nfet_lvt", "tail": "nfet", "pcascode": "pfet_lvt", "load": "pfet"}
-LOADSHARE = 0.7125
+KIND = {"pair": "nfet_lvt", "cross": "nfet_lvt", "ncascode": "nfet", "tail": "nfet",
+        "pcascode": "pfet_lvt", "load": "pfet"}
+LOADSHARE = 0.6875
 
-# ota_cmshare of ip/ota.sp: 4.6 slices of load and cascode at L 0.5, over four columns
-SHARE = dict(slices=4.6, width=3.0, length=0.5, columns=4)
+# ota_cmshare of ip/ota.sp: 5 slices of load and cascode at L 0.5, over four columns
+SHARE = dict(slices=5, width=3.0, length=0.5, columns=4)
 
 # clamp of ip/clamp.sp: each device as half of the interdigitated fingers
 CLAMP = dict(width=20.0, length=0.5, fingers=8, shift=100.0)
+
+# cmfb sense bypass of ip/cmfb.sp, one MIM a side
+BYPASS = 4.0
+
+# C2 of ip/integ.sp in MIM units. A row of the core shares one top plate net.
+# Floating halves A (top outp) and B (top outn) with their trim units P and Q,
+# grounded units G (outp) and H (outn). The grounded pair and the trim pair are
+# point images of each other, so both halves keep the array's centre.
+FLOAT_UNIT = 9.53
+TRIM_UNIT = 3.772
+SLOT = FLOAT_UNIT
+SLOT_GAP = 1.8
+CORE = ["AAGA", "BBHB", "BQBB", "APAA"]
+UNITS = {"A": (FLOAT_UNIT, "outp", "outn"), "B": (FLOAT_UNIT, "outn", "outp"),
+         "P": (TRIM_UNIT, "outp", "outn"), "Q": (TRIM_UNIT, "outn", "outp"),
+         "G": (FLOAT_UNIT, "outp", "vss"), "H": (FLOAT_UNIT, "outn", "vss")}
 
 # trim groups of ip/ota.sp by name suffix, and their slice counts
 GROUPS = OrderedDict([("0", 16), ("8", 8), ("4", 4), ("2", 2), ("1", 1)])
@@ -157,6 +173,12 @@ def strip(canvas, x0, y0, width, length, columns, gates, kind):
         gate_x = x0 + COLUMN + index * pitch
         centre = gate_x + length / 2
         canvas.rect("poly", gate_x, y0 - 0.13, gate_x + length, contact_high + 0.08)
+        # A gate shorter than the contact gets a head that encloses it by 0.05
+        # across and 0.08 along the gate (licon.8, licon.8a). Only a lone finger
+        # fits one, since two heads at the least pitch break poly.2.
+        if length < 0.27:
+            assert fingers == 1
+            canvas.rect("poly", centre - 0.135, contact_low - 0.08, centre + 0.135, contact_high + 0.08)
         canvas.rect("licon", centre - 0.085, contact_low, centre + 0.085, contact_high)
         canvas.rect("li", centre - 0.085, contact_low - 0.08, centre + 0.085, contact_high + 0.08)
         canvas.rect("mcon", centre - 0.085, contact_low, centre + 0.085, contact_high)
@@ -459,7 +481,6 @@ def band_extent(band):
 # group sizes, as the schematic scales them
 
 MIN_RESISTOR_WIDTH = 0.35
-MIN_MIM = 1.0
 
 
 def group_resistor(entry, slices):
@@ -467,10 +488,6 @@ def group_resistor(entry, slices):
     width, length = entry
     drawn = max(width * slices, MIN_RESISTOR_WIDTH)
     return snap(drawn), snap(length * drawn / (width * slices))
-
-
-def group_cap(side, slices):
-    return snap(max(side * slices ** 0.5, MIN_MIM))
 
 
 def load_slices(group):
@@ -533,8 +550,8 @@ def device_pair(band, x, size, left, right, kind, gap=1.0):
 # OTA slice
 
 def ota_slice(bands, x, group, mirrored):
-    """One unit slice of a trim group in the five OTA bands; mirrored swaps its sides."""
-    tails, pairs, ncascodes, pcascodes, loads = bands
+    """One unit slice of a trim group in the six OTA bands; mirrored swaps its sides."""
+    tails, crosses, pairs, ncascodes, pcascodes, loads = bands
     a, b = side_nets(group)
     left, right = (b, a) if mirrored else (a, b)
 
@@ -543,6 +560,11 @@ def ota_slice(bands, x, group, mirrored):
     found, _ = fingers(tails.canvas, centred(x, extent(size)), size,
                        ("vss", "down"), ("mid" + group, "up"), "tn" + group, KIND["tail"])
     tails.add(found)
+
+    # gate caps, each on its own side's source and gated by the other input
+    device_pair(crosses, x, SLICE["cross"],
+                ((left["source"], "down"), (left["source"], "down"), right["gate"]),
+                ((right["source"], "down"), (right["source"], "down"), left["gate"]), KIND["cross"])
 
     # input pair
     device_pair(pairs, x, SLICE["pair"],
@@ -570,7 +592,7 @@ def ota_slice(bands, x, group, mirrored):
 
 def share_slice(bands, x, mirrored):
     """One column of the common-mode share."""
-    _, _, _, pcascodes, loads = bands
+    _, _, _, _, pcascodes, loads = bands
     width = snap(SHARE["width"] * SHARE["slices"] / SHARE["columns"])
     size = (width, SHARE["length"], 1)
     a, b = ("cps", "outn"), ("cns", "outp")
@@ -591,7 +613,8 @@ def well_and_taps(band, well, right, top, left=0.0):
 
 
 def ota(floor):
-    bands = [Band(name) for name in ("tails", "pairs", "ncascodes", "pcascodes", "loads")]
+    names = ("tail", "cross", "pair", "ncascode", "pcascode", "load")
+    bands = [Band(name + "s") for name in names]
     start = 2.0
     half_share = SHARE["columns"] // 2
     columns = ["share"] * half_share + ORDER + ["share"] * half_share
@@ -604,16 +627,16 @@ def ota(floor):
             ota_slice(bands, x, group, mirrored)
     right = start + len(columns) * SLICE_PITCH
     share_width = SHARE["width"] * SHARE["slices"] / SHARE["columns"]
-    tops = (SLICE["tail"][0] / SLICE["tail"][2], SLICE["pair"][0] / SLICE["pair"][2],
-            SLICE["ncascode"][0] / SLICE["ncascode"][2],
-            max(SLICE["pcascode"][0] / SLICE["pcascode"][2], share_width),
-            max(SLICE["load"][0] / SLICE["load"][2], share_width))
+    tops = [SLICE[name][0] / SLICE[name][2] for name in names]
+    tops[names.index("pcascode")] = max(tops[names.index("pcascode")], share_width)
+    tops[names.index("load")] = max(tops[names.index("load")], share_width)
     # each input and output track has one supply track and its partner beside it,
     # so that both sides of the pair see the same neighbours
-    orders = {"pairs": dict(above_order=["vss", "inp", "inn", "vdd"], shields=["vss", "vdd"]),
+    orders = {"crosses": dict(above_order=["vss", "inp", "inn", "vdd"], shields=["vss", "vdd"]),
+              "pairs": dict(above_order=["vss", "inp", "inn", "vdd"], shields=["vss", "vdd"]),
               "ncascodes": dict(below_order=["vss", "outp", "outn", "vdd"], shields=["vss", "vdd"]),
               "pcascodes": dict(below_order=["vdd", "outp", "outn", "vss"], shields=["vss"])}
-    wells = ["n" if KIND[name].startswith("pfet") else "p" for name in ("tail", "pair", "ncascode", "pcascode", "load")]
+    wells = ["n" if KIND[name].startswith("pfet") else "p" for name in names]
     for band, well, top in zip(bands, wells, tops):
         well_and_taps(band, well, right, top)
         floor.place(band, **orders.get(band.canvas.cell.name, {}))
@@ -766,16 +789,7 @@ def support(floor, axis, rows):
         floor.place(band)
 
 
-# C2 array: floating halves A (top outp) and B (top outn), grounded parts G and H,
-# in a common-centroid core with a ring of dummies that are shorted and tied off
-
-FLOAT_UNIT = 9.53     # six units a half match 23.561 square with the kit's 0.15 um edge term
-GROUND_UNIT = 7.025   # two units a side match 10 square
-SLOT = FLOAT_UNIT
-SLOT_GAP = 1.8
-CORE = ["AGAA", "BBHB", "BHBB", "AAGA"]
-UNITS = {"A": (FLOAT_UNIT, "outp", "outn"), "B": (FLOAT_UNIT, "outn", "outp"),
-         "G": (GROUND_UNIT, "outp", "vss"), "H": (GROUND_UNIT, "outn", "vss")}
+# C2 array: a common-centroid core with a ring of dummies that are shorted and tied off
 
 
 def c2_array(floor):
@@ -795,21 +809,13 @@ def c2_array(floor):
         floor.straps.append((net, dy + SLOT / 2, floor.x))
 
 
-def small_caps(floor):
-    """Source and cross caps of each group and the cmfb sense bypass, each top on its own track."""
-    source = [(group_cap(SLICE["source_cap"], GROUPS[group]), "sp" + group, "sn" + group)
-              for group in GROUPS]
-    cross = []
-    for group in GROUPS:
-        side = group_cap(SLICE["cross_cap"], GROUPS[group])
-        cross += [(side, "inp", "dp" + group), (side, "inn", "dn" + group)]
-    bypass = [(4.0, "fp", "sense"), (4.0, "fn", "sense")]
-    for name, units in (("source_caps", source), ("cross_caps", cross + bypass)):
-        band = Band(name)
-        slot = snap(max(size for size, _, _ in units) + 0.4)
-        found, right = mim_row(band.canvas, 0, slot, 1.5, units)
-        band.add(found)
-        floor.place(band, upper=True, above_order=["vss", "inp", "inn", "vdd"], shields=["vss", "vdd"])
+def bypass_caps(floor):
+    """The cmfb sense bypass, each top on its own track."""
+    units = [(BYPASS, "fp", "sense"), (BYPASS, "fn", "sense")]
+    band = Band("bypass_caps")
+    found, _ = mim_row(band.canvas, 0, snap(BYPASS + 0.4), 1.5, units)
+    band.add(found)
+    floor.place(band, upper=True)
 
 
 def draw(path, name="integ", notas=1):
@@ -825,7 +831,7 @@ def draw(path, name="integ", notas=1):
 
     array = Floor(canvas, x=axis + support_width / 2 + 6.0, y=base.y)
     c2_array(array)
-    small_caps(array)
+    bypass_caps(array)
 
     # outputs' and inputs' columns between quiet ones, tcm and vref at the ends
     finish(canvas, [base, middle, array], PORTS, axis,

@@ -40,3 +40,18 @@ extracted 1.50 V and 309 uS. The nf counts therefore belong in ota_group.sp, and
 bias references in loadbias.sp and bias.sp must be written at the same finger widths
 before the level comes back to vref. ota_group.sp is left without nf here, since the
 bias has to move with it.
+
+## With one finger a slice
+
+With nf in ota_group.sp and the references in loadbias.sp and bias.sp at the same
+finger widths, the third cut of the cell was first drawn with the tail and the PMOS
+cascodes still as two 4 um fingers a slice. It read 1.16 V and 317 uS at tt against
+the schematic's 0.99 V and 326 uS, and 1.10 to 1.19 V at the other corners. A scratch
+schematic with nf set to the drawn fingers read 1.19 V and 317 uS at tt, and with only
+the tail and PMOS cascode counts changed 1.14 V, so those two devices carried most of
+the gap.
+
+Fix: the tail and the PMOS cascodes are drawn as one 8 um finger a slice (one edit in
+SLICE, 8 um more height). The extracted cell then reads within 16 mV and 0.2% of the
+schematic at every corner (integ-layout.md). The base group's loads and the common-mode
+share still differ in finger width, which moves the level by under 40 mV.
