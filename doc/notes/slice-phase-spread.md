@@ -10,6 +10,6 @@ The slice's excess phase at 10 MHz moved with the corner, from -4.4 mrad (lead) 
 
 ## Fix
 
-The lag is now cancelled by gate capacitance. An LVT device at the pair's length, with its gate on one input and its source and drain on the other side's source, puts a zero on the degenerated sources. Its channel sits at the pair's own overdrive, so it follows Cox as the pair's Cgs does, and because the bias loop holds G_s R_D fixed, gm R of the pair is the same at every corner. One such cap cancels both the gate-capacitance lag and the gate-drain feedthrough, so the MIM source and cross caps are gone. A regular nfet_01v8 cascode at L 0.15 replaces the LVT at 0.35 and takes about 1 mrad off its pole. At a third of the pair's gate area the slice bench reads 0.53 mrad at tt, 0.55 at ss_hot, 0.59 at ss_cold and 0.70 at ff_cold (code 7), a spread of 0.17 mrad. The small lag that is left offsets part of the nodes' loss lead.
+The lag is now cancelled by gate capacitance. An LVT device at the pair's length, with its gate on one input and its source and drain on the other side's source, puts a zero on the degenerated sources. Its channel sits at the pair's own overdrive, so it follows Cox as the pair's Cgs does, and because the bias loop holds G_s R_D fixed, gm R of the pair is the same at every corner. One such cap cancels both the gate-capacitance lag and the gate-drain feedthrough, so the MIM source and cross caps are gone. A regular nfet_01v8 cascode at L 0.15 replaces the LVT at 0.35 and takes about 1 mrad off its pole. At a third of the pair's gate area the slice bench reads 0.19 mrad at tt, 0.25 at ss_hot, 0.05 at ss_cold and 0.36 at ff_cold (code 7), a spread of 0.31 mrad. In the filter the integrators' phase errors at tt are then -1.2, -2.8, -0.9, -0.8 and -0.3 mrad on nodes 1 to 5, all of it loss lead. The native gain, 611 to 942 over the corners before, is 454 to 529 with the regular cascode, so the negr line was raised (its units at L 9.2 rather than 18.3) for a ratio of 0.66 at tt and 0.82 at ff_cold.
 
 The gate caps sit exactly at the cancellation point of the pair's input admittance, so they add no conductance to the driving node, only gate capacitance, which the node calibration takes out.
