@@ -167,7 +167,7 @@ xtrim2 vdd vss trim1 tn0 tn2 bias_trim
 xtrim4 vdd vss trim2 tn0 tn4 bias_trim
 xtrim8 vdd vss trim3 tn0 tn8 bias_trim
 
-* negr line: 17 + code units of about 85 nA, W kept above the narrow bin
+* negr line: 17 + code units of about 0.17 uA, W kept above the narrow bin
 xnegunit1 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xnegunit2 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xnegunit3 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
@@ -201,7 +201,7 @@ xnegunit30 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.1
 xnegunit31 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xnegunit32 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
-* 4:1 into a copy of the negr tail, 0.5 uA at code 7
+* 4:1 into a copy of the negr tail, 0.93 uA at code 7
 xnegmirror1 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnegmirror2 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnegmirror3 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
