@@ -167,7 +167,7 @@ xtrim2 vdd vss trim1 tn0 tn2 bias_trim
 xtrim4 vdd vss trim2 tn0 tn4 bias_trim
 xtrim8 vdd vss trim3 tn0 tn8 bias_trim
 
-* negr line: 17 + code units of about 85 nA, W kept above the narrow bin
+* negr line: 17 + code units of about 0.17 uA, W kept above the narrow bin
 xnegunit1 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xnegunit2 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xnegunit3 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
@@ -201,7 +201,7 @@ xnegunit30 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.1
 xnegunit31 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xnegunit32 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
-* 8:1 mirror into the vng diode, 0.25 uA at code 7
+* 8:1 mirror into the vng diode, about 0.5 uA at code 7
 * Units of W 1 L 16 run at gm/ID near 4, so the ratio holds to under 1% at one
 * sigma. The diode side drops up to 1.4 V (ss_cold, code 15), which still
 * leaves the summing units 0.2 V above vdsat.
