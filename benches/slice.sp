@@ -36,6 +36,8 @@ itest freep freen dc 0 ac 1u
 .control
 set num_threads=1
 op
+let supply = v(vdd)
+set vsup = "$&supply"
 
 * least vds - vdsat of each kind in the free OTA's active groups
 let tail_mv = 1e4
@@ -107,5 +109,37 @@ echo "node_cm_v = $free_cm"
 echo "pair_drain_v = $pair_drain"
 echo "vcn_v = $vcn_level"
 echo "centre_v = $centre"
+
+* operating-point table: least margin of tails, cascodes and loads at the ends
+* of the trim range, beside code 7 above
+let stack_c7 = min(min($tail_mv, $ncasc_mv), min($pcasc_mv, $load_mv))
+set stack_margin = "$&stack_c7"
+echo "stack_margin_mv_c7 = $&stack_c7"
+foreach code 0 15
+  foreach pin 0 1 2 3
+    let level = (floor($code/2^$pin) - 2*floor($code/2^($pin+1)))*$vsup
+    alter vtrim$pin dc = $&level
+  end
+  op
+  if $code = 0
+    set groups = ( xbase )
+  else
+    set groups = ( xbase xtrim1 xtrim2 xtrim4 xtrim8 )
+  end
+  let least = 1e4
+  foreach group $groups
+    let least = min(least, 1e3*(@m.xheld.{$group}.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xheld.{$group}.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
+    foreach side p n
+      let least = min(least, 1e3*(@m.xheld.{$group}.xncasc{$side}.msky130_fd_pr__nfet_01v8[vds] - @m.xheld.{$group}.xncasc{$side}.msky130_fd_pr__nfet_01v8[vdsat]))
+      let least = min(least, 1e3*(abs(@m.xheld.{$group}.xcasc{$side}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld.{$group}.xcasc{$side}.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+      let least = min(least, 1e3*(abs(@m.xheld.{$group}.xload{$side}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xheld.{$group}.xload{$side}.msky130_fd_pr__pfet_01v8[vdsat])))
+    end
+  end
+  echo "stack_margin_mv_c$code = $&least"
+  if least < $stack_margin
+    set stack_margin = "$&least"
+  end
+end
+echo "stack_margin_mv = $stack_margin"
 .endc
 .end
