@@ -3,18 +3,18 @@
 
 .subckt ota_slice outp outn inp inn vdd vss tn lp vcp vcn slices=1 loadshare=1
 
-* input pair, gm/ID about 13 at 4.8 uA a side
+* input pair, gm/ID about 13 at 5.8 uA a side
 xpairp dn inp sp vss sky130_fd_pr__nfet_01v8_lvt w={max(2.4*slices,0.42)} l={1*max(2.4*slices,0.42)/(2.4*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(2.4*slices,0.42)} as={0.29*max(2.4*slices,0.42)} pd={2*max(2.4*slices,0.42)+0.58} ps={2*max(2.4*slices,0.42)+0.58}
 xpairn dp inn sn vss sky130_fd_pr__nfet_01v8_lvt w={max(2.4*slices,0.42)} l={1*max(2.4*slices,0.42)/(2.4*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(2.4*slices,0.42)} as={0.29*max(2.4*slices,0.42)} pd={2*max(2.4*slices,0.42)+0.58} ps={2*max(2.4*slices,0.42)+0.58}
 
 * Gate caps from each input to the other side's source cancel the lag of the
 * pair's gate capacitance into the degeneration and its gate-drain feedthrough.
 * They are LVT gates at the pair's own overdrive and length, so both terms follow
-* Cox and the resistor together (within 0.2 mrad over the corners, where MIM caps
-* spread by 5 mrad). About a third of the pair's gate area; below one slice the area
-* scales with the pair's lengthened gate.
-xcrossp sp inn sp vss sky130_fd_pr__nfet_01v8_lvt w={max(0.768*slices,0.42)} l={0.32*max(2.4*slices,0.42)*max(2.4*slices,0.42)/(2.4*slices)/max(0.768*slices,0.42)} nf={max(floor(slices+0.5),1)} ad={0.29*max(0.768*slices,0.42)} as={0.29*max(0.768*slices,0.42)} pd={2*max(0.768*slices,0.42)+0.58} ps={2*max(0.768*slices,0.42)+0.58}
-xcrossn sn inp sn vss sky130_fd_pr__nfet_01v8_lvt w={max(0.768*slices,0.42)} l={0.32*max(2.4*slices,0.42)*max(2.4*slices,0.42)/(2.4*slices)/max(0.768*slices,0.42)} nf={max(floor(slices+0.5),1)} ad={0.29*max(0.768*slices,0.42)} as={0.29*max(0.768*slices,0.42)} pd={2*max(0.768*slices,0.42)+0.58} ps={2*max(0.768*slices,0.42)+0.58}
+* Cox and the resistor together (within 0.5 mrad over the corners, where MIM caps
+* spread by 5 mrad). About a quarter of the pair's gate area at the 19 um
+* degeneration; below one slice the area scales with the pair's lengthened gate.
+xcrossp sp inn sp vss sky130_fd_pr__nfet_01v8_lvt w={max(0.624*slices,0.42)} l={0.26*max(2.4*slices,0.42)*max(2.4*slices,0.42)/(2.4*slices)/max(0.624*slices,0.42)} nf={max(floor(slices+0.5),1)} ad={0.29*max(0.624*slices,0.42)} as={0.29*max(0.624*slices,0.42)} pd={2*max(0.624*slices,0.42)+0.58} ps={2*max(0.624*slices,0.42)+0.58}
+xcrossn sn inp sn vss sky130_fd_pr__nfet_01v8_lvt w={max(0.624*slices,0.42)} l={0.26*max(2.4*slices,0.42)*max(2.4*slices,0.42)/(2.4*slices)/max(0.624*slices,0.42)} nf={max(floor(slices+0.5),1)} ad={0.29*max(0.624*slices,0.42)} as={0.29*max(0.624*slices,0.42)} pd={2*max(0.624*slices,0.42)+0.58} ps={2*max(0.624*slices,0.42)+0.58}
 
 * NMOS cascodes give the node its native gain. A regular device at L 0.15 is
 * the fastest the headroom allows, since their pole is the one lag in the slice
@@ -22,12 +22,12 @@ xcrossn sn inp sn vss sky130_fd_pr__nfet_01v8_lvt w={max(0.768*slices,0.42)} l={
 xncascp outn vcn dn vss sky130_fd_pr__nfet_01v8 w={max(1.5*slices,0.42)} l={0.15*max(1.5*slices,0.42)/(1.5*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(1.5*slices,0.42)} as={0.29*max(1.5*slices,0.42)} pd={2*max(1.5*slices,0.42)+0.58} ps={2*max(1.5*slices,0.42)+0.58}
 xncascn outp vcn dp vss sky130_fd_pr__nfet_01v8 w={max(1.5*slices,0.42)} l={0.15*max(1.5*slices,0.42)/(1.5*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(1.5*slices,0.42)} as={0.29*max(1.5*slices,0.42)} pd={2*max(1.5*slices,0.42)+0.58} ps={2*max(1.5*slices,0.42)+0.58}
 
-* Degeneration, two halves about the tail node. The length sets the tail near
-* 9.6 uA a slice at the G that the bias loop holds; each 1% of length moves it
-* by about 1.6%. Kept narrow because its substrate capacitance puts a phase
-* lead on the slice.
-xdegenp sp mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={17.2*max(0.345*slices,0.35)/(0.345*slices)}
-xdegenn sn mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={17.2*max(0.345*slices,0.35)/(0.345*slices)}
+* Degeneration, two halves about the tail node. At the G that the bias loop
+* holds the length sets the tail, 11.6 uA a slice, and the slice's THD follows
+* that current rather than the pair's gm/ID. At 17.2 um (9.6 uA) THD missed its row.
+* Kept narrow because its substrate capacitance puts a phase lead on the slice.
+xdegenp sp mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={19*max(0.345*slices,0.35)/(0.345*slices)}
+xdegenn sn mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={19*max(0.345*slices,0.35)/(0.345*slices)}
 
 * centre-fed tail, whose noise stays common-mode
 xtail mid tn vss vss sky130_fd_pr__nfet_01v8 w={max(8*slices,0.42)} l={2*max(8*slices,0.42)/(8*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(8*slices,0.42)} as={0.29*max(8*slices,0.42)} pd={2*max(8*slices,0.42)+0.58} ps={2*max(8*slices,0.42)+0.58}
