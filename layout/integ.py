@@ -34,12 +34,12 @@ MIM_TRACK_WIDTH = 0.4
 # the schematic's formulas.
 SLICE = {
     "pair": (2.4, 1.0, 1),
-    "cross": (0.768, 1.0, 1),
+    "cross": (0.625, 1.0, 1),
     "ncascode": (1.5, 0.15, 1),
     "tail": (8.0, 2.0, 1),
     "pcascode": (8.0, 0.5, 1),
     "load": (3.0, 1.0, 1),
-    "degeneration": (0.345, 17.2),
+    "degeneration": (0.345, 19.0),
     "load_degeneration": (0.35, 7.0),
 }
 KIND = {"pair": "nfet_lvt", "cross": "nfet_lvt", "ncascode": "nfet", "tail": "nfet",

@@ -30,7 +30,7 @@ kinds in KIND, and each slice is drawn from it the same way. A device is written
 of a slice is one finger, as the schematic's nf counts it. Two parts still differ in
 finger width. The base group's loads are 16 fingers of 2.06 um where the schematic
 counts 11 of 3 um, and the common-mode share is four fingers of 3.75 um a side against
-five of 3 um. The gate caps are drawn 0.77 um wide, the nearest grid width to 0.768.
+five of 3 um. The gate caps are drawn 0.625 um wide, the nearest grid width to 0.624.
 The gate caps (xcrossp,
 xcrossn) sit in their own band under the pair, each on its own side's source and
 gated by the other input, with the input tracks between supply tracks as above the
@@ -42,7 +42,7 @@ OTA and centred on its axis:
 
 | Row | Content |
 |---|---|
-| degeneration | sp-mid and sn-mid res_high_po of each group, l 17.2 |
+| degeneration | sp-mid and sn-mid res_high_po of each group, l 19 |
 | load_degeneration | vdd-lsp and vdd-lsn res_high_po of each group, l 7 |
 | support_n | cmfb sinks and error mirror, negr tail (L 20 and L 16), clamp sinks (L 8) |
 | support_lvt | cmfb followers, negr cross pair |
