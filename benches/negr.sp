@@ -33,7 +33,7 @@ xclampbias vnf vref tn0 vdd 0 clampbias
 
 * node 1: input OTA, five feedback OTAs, attenuator and six negr units
 xin1 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota
-xfb1 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota scale=0.9896
+xfb1 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota scale=0.9848
 xfb2 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota
 xfb3 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota
 xfb4 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota

@@ -215,13 +215,12 @@ xnegmirror7 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.
 xnegmirror8 negsum negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnegcopy vng negsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vng diode, four units of W 1 L 20
-* The line carries about 1.3 pF of tail gates; four units keep its time
+* vng diode, three units of W 1 L 20, which put the negr ratio near 0.5 at tt
+* The line carries about 1.3 pF of tail gates; three units keep its time
 * constant short enough that test entry disturbs it only briefly.
 xvngdiode1 vng vng vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvngdiode2 vng vng vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvngdiode3 vng vng vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvngdiode4 vng vng vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_core
 
 .subckt bias vdd vss vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng

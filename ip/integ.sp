@@ -27,14 +27,14 @@ xcfloatp3 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xcfloatp4 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xcfloatp5 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xcfloatp6 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xcfloatptrim outp outn sky130_fd_pr__cap_mim_m3_1 w=3.772 l=3.772
+xcfloatptrim outp outn sky130_fd_pr__cap_mim_m3_1 w=4.465 l=4.465
 xcfloatn1 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xcfloatn2 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xcfloatn3 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xcfloatn4 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xcfloatn5 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xcfloatn6 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xcfloatntrim outn outp sky130_fd_pr__cap_mim_m3_1 w=3.772 l=3.772
+xcfloatntrim outn outp sky130_fd_pr__cap_mim_m3_1 w=4.465 l=4.465
 xcgroundp outp vss sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xcgroundn outn vss sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 .ends integ

@@ -20,7 +20,7 @@ xclampbias vnf vref tn0 vdd vss clampbias
 xint1 n1p n1n vinp vinn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc1 tn0 vnf integ notas=6
 * the self feedback is 1.6% short of G, because the node already loses that much
 * through its six OTA outputs and the attenuator
-xfb1 n1p n1n n1n n1p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota scale=0.9896
+xfb1 n1p n1n n1n n1p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota scale=0.9848
 xfb2 n1p n1n n2n n2p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota
 xfb3 n1p n1n n3n n3p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota
 xfb4 n1p n1n n4n n4p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota
@@ -32,10 +32,10 @@ xneg1e n1p n1n vng vss negr
 xneg1f n1p n1n vng vss negr
 xc1p1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc1p2 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc1ptrim n1p n1n sky130_fd_pr__cap_mim_m3_1 w=7.097 l=7.097
+xc1ptrim n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.951 l=6.951
 xc1n1 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc1n2 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc1ntrim n1n n1p sky130_fd_pr__cap_mim_m3_1 w=7.097 l=7.097
+xc1ntrim n1n n1p sky130_fd_pr__cap_mim_m3_1 w=6.951 l=6.951
 
 * nodes 2 to 5
 xint2 n2p n2n n1p n1n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc2 tn0 vnf integ notas=1

@@ -60,7 +60,7 @@ BYPASS = 4.0
 # grounded units G (outp) and H (outn). The grounded pair and the trim pair are
 # point images of each other, so both halves keep the array's centre.
 FLOAT_UNIT = 9.53
-TRIM_UNIT = 3.772
+TRIM_UNIT = 4.465
 SLOT = FLOAT_UNIT
 SLOT_GAP = 1.8
 CORE = ["AAGA", "BBHB", "BQBB", "APAA"]
