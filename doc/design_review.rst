@@ -163,7 +163,7 @@ pass on the revised plan by hand. Its cases, with what the second cut does:
      - misses the noise row
      - The tail enters at the centre of the degeneration, so its noise is
        common-mode, and the loads run at L 1 with a resistor in each source.
-       NOISE_FIGURE
+       The noise bench reads 142.9 uV at ss_hot against the 180 uV target.
      - ``noise`` at ss_hot.
    * - 19
      - Native node gain 95 put the negr ratio at 0.92 at ff_cold, and 3 of 16
@@ -171,37 +171,37 @@ pass on the revised plan by hand. Its cases, with what the second cut does:
        offset inflated g_out.
      - breaks the negr row under mismatch
      - An NMOS cascode on each pair drain, its gate from a replica of the pair's
-       sources, raises the native gain to NATIVE_GAIN. The negr now runs at a low
+       sources, raises the native gain to 316 to 493 over the corners (slice bench), still under the plan's 500 at ss_hot. The negr now runs at a low
        ratio, with its tail, diode and mirror long and in strong inversion. The
        bench reads codes 0, 7 and 15 on nodes 1, 2 and 4 (node 4 in both modes)
-       with each node's offset servoed to zero. NEGR_FIGURE
+       with each node's offset servoed to zero. The ratio reads 0.34 to 0.66 over the corners.
      - ``negr`` at every corner; the project row ``negr_mismatch`` (16 samples at
        ff_cold); ``negr_latch``.
    * - 20
      - ff transistors with high passives at -20 C and 1.9 V gave 1.01 dB, because
        node 1's parasitic share was twice the others'.
      - breaks the ripple row at an allowed crossing
-     - TAU_FIX
+     - Every node capacitor is a count of one 9.53 um MIM unit with a trim unit a side, so the MIM's edge term moves all five taus alike, and the taus agree within 0.15% at tt. Node 1 still carries about 20 points more device capacitance than the others (the PMOS cascode drains of its six OTAs), and the dummies that would match the shares kind by kind are not placed. The crossing ff_highrc_cold reads 1.06 dB and ss_lowrc_hot a 23.9 dB peak, both listed as missed.
      - ``make crossings`` (corner ``ff_highrc_cold``); doc/crossings.md.
    * - 21
      - At typical process the ripple rose from 0.63 dB at 1.8 V to 0.80 dB at
        1.7 V.
      - degrades ripple margin
-     - SUPPLY_FIX
+     - The load cascodes are wider than their bias copy so the degenerated loads keep their headroom at 1.7 V. The row is not met at every corner yet (listed).
      - The project row ``ripple_supply`` (1.7 and 1.9 V at every corner).
    * - 22
      - A burst of 800 mVpp at cutoff left ss_cold oscillating at about 150 mV.
      - the filter locks up after an overload
      - The clamp's knee now tracks the slices' linear range (case 29), and the
        bench drives twice full scale and reads the output 1 to 2 us after the
-       burst. OVERLOAD_FIGURE
+       burst. The residual reads 0.09 to 0.30 mV at tt, ss_hot and ff_cold.
      - The project row ``overload_recovery`` at every corner.
    * - 23
      - ss_hot needed code 15 and ff_cold code 1, with no room for G mismatch or
        drawn capacitance.
      - would miss the cutoff row after extraction
      - The base group is 16 slices (codes give 16 to 31) and R_D is re-centred.
-       TRIM_FIGURE
+       ss_hot keeps 4.5% of room at code 15 and ff_cold 4.4% at code 0 on the schematic.
      - ``trim`` and the project rows ``trim_room_top`` and ``trim_room_bottom``.
    * - 24
      - The best-code search read f3 on a 40-a-decade grid, 0.5% off.
@@ -216,26 +216,26 @@ pass on the revised plan by hand. Its cases, with what the second cut does:
      - hides a start-up fault
      - Every common-mode level must settle within 50 mV of vref and the 1 MHz
        gain within 0.05 dB of a final value that lies within 1 dB of unity.
-       STARTUP_FIGURE
+       The nodes with several OTAs (node 1 and the output) still settle 55 to 61 mV from vref, because the load replica's tail runs at a higher drain voltage than the slices' (listed).
      - ``startup`` at every corner; ``tests/test_measure.py``.
    * - 26
      - At gm/ID 11 the power would reach 7.8 to 8.3 mW.
      - breaks the power row
-     - Pairs stay near gm/ID 13; the trim range carries the G spread. POWER_FIGURE
+     - Pairs stay near gm/ID 13; the trim range carries the G spread. The power bench reads 7.44 mW at tt.
      - ``power`` at tt.
    * - 27
      - A cascode with its gate fixed leaves the input OTA 0.70 V short at ss_hot
        and 1.05 V input common mode.
      - breaks THD and headroom
      - The cascode gate comes from ip/casbias.sp, a pair replica on vref plus a
-       res_high_po drop, so the pair's drain follows its sources. CASCODE_FIGURE
+       res_high_po drop, so the pair's drain follows its sources. THD reads -38.5 dB at the worst corner (ss_cold) with the input common mode at 1.0 V.
      - The project row ``thd_input_cm`` (0.95 and 1.05 V at every corner);
        ``slice`` prints the margins.
    * - 28
      - A centre-fed tail drops I R / 2, which leaves it near 0.07 to 0.09 V at the
        slow corners with 0.95 V input common mode.
      - breaks the noise fix where noise is judged
-     - HEADROOM_FIX
+     - Every OTA is centre-fed, the input OTA too, because a netlist switch between split and centre-fed tails made ngspice lose the kit's parameters. The 19 um degeneration that THD needs raised the tail to about 11.6 uA a slice, which takes most of the tail's headroom at ss_hot (listed where the row misses).
      - ``slice`` margins at ss_hot and ss_cold with ``--at vincm=0.95,1.05``.
    * - 29
      - A bare-threshold clamp's knee rises when cold while the slice's linear range
