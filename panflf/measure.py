@@ -92,15 +92,14 @@ def settle_time(time, signals, band, after=0.0, targets=None):
     return max(0.0, float(last - after))
 
 
-def tone_gain_track(time, signal_in, signal_out, frequency, start=0.0):
+def tone_gain_track(time, signal_in, signal_out, frequency):
     """Gain in dB of the tone at frequency, over one-period windows stepped by half a period.
 
     Returns the end time of each window and the gain there.
     """
     time = np.asarray(time, dtype=float)
-    kept = time >= start
-    uniform, resampled_in, periods = whole_periods(time[kept], np.asarray(signal_in, dtype=float)[kept], frequency, 2)
-    resampled_out = CubicSpline(time[kept], np.asarray(signal_out, dtype=float)[kept])(uniform)
+    uniform, resampled_in, periods = whole_periods(time, signal_in, frequency, 2)
+    resampled_out = CubicSpline(time, np.asarray(signal_out, dtype=float))(uniform)
     rotation = np.exp(-2j * np.pi * frequency * uniform)
     half = SAMPLES_PER_PERIOD // 2
     ends, gains = [], []
@@ -130,7 +129,7 @@ def startup_time(time, bias, reference, levels, tone_in, tone_out, after, bias_b
         raise ValueError(f"the tone's final gain is {gains[-1]:.2f} dB, outside {gain_limit} dB of unity")
     parts = {
         "bias lines": lambda: settle_time(time, bias, bias_band, after),
-        "common-mode levels": lambda: settle_time(time, levels, level_band, after, targets=np.broadcast_to(reference, levels.shape)),
+        "common-mode levels": lambda: settle_time(time, levels, level_band, after, targets=reference),
         "tone gain": lambda: settle_time(ends, [gains], gain_band, after),
     }
     settled = []
@@ -138,8 +137,10 @@ def startup_time(time, bias, reference, levels, tone_in, tone_out, after, bias_b
         try:
             settled.append(part())
         except ValueError as error:
-            offsets = ", ".join(f"{1e3 * (level[-1] - reference[-1]):+.1f}" for level in levels)
-            detail = f" (final offsets from vref {offsets} mV)" if name == "common-mode levels" else ""
+            detail = ""
+            if name == "common-mode levels":
+                offsets = ", ".join(f"{1e3 * (level[-1] - reference[-1]):+.1f}" for level in levels)
+                detail = f" (final offsets from vref {offsets} mV)"
             raise ValueError(f"{name}: {error}{detail}") from None
     return max(settled)
 
