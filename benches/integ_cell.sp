@@ -14,7 +14,7 @@ vtrim1 trim1 0 {vdd}
 vtrim2 trim2 0 {vdd}
 vtrim3 trim3 0 0
 xbias vdd 0 vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng bias
-xloads vdd 0 tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
+xloads vdd 0 vref tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
 xcasbias vcn vref tn0 vdd 0 casbias
 xclampbias vnf vref tn0 vdd 0 clampbias
 

@@ -1,9 +1,23 @@
 * Fixed load lines of every OTA: a replica half slice, and the trim switches
 
-.subckt loadbias vdd vss tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8
-* replica, four slice sides: tail on tn0 into a cascoded diode load; its tail
-* sits at 0.6 V against 0.36 V in the OTAs, and the cmfb share takes up the few percent
-xtail lp0 tn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.subckt loadbias vdd vss vref tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8
+* centre-node copy: one slice side through a pair device and a degeneration
+* half on vref, over one slice tail; the gate branch below brings the other side
+xfollow vdd vref rs vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38
+xhalf rs centre vss sky130_fd_pr__res_high_po w=0.345 l=19
+xcentail centre tn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* hold gate: one slice side from a tn0 copy into a diode on the centre copy
+xgatesink pref tn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgatediode pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgatesource hold pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgatecopy hold hold centre vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Replica, four slice sides: tail on tn0 into a cascoded diode load. The hold
+* device is four gate copies, so the tail's drain sits on the centre copy and
+* the tail runs at the slices' own drain voltage.
+xtail drain tn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xhold lp0 hold drain vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcasc lp0 vcp mid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xload mid lp0 src vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdegen vdd src vss sky130_fd_pr__res_high_po w=1.4 l=7

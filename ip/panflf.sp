@@ -12,7 +12,7 @@
 
 * bias lines
 xbias vdd vss vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng bias
-xloads vdd vss tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
+xloads vdd vss vref tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
 xcasbias vcn vref tn0 vdd vss casbias
 xclampbias vnf vref tn0 vdd vss clampbias
 
