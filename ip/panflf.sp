@@ -7,6 +7,7 @@
 .include testsw.sp
 .include casbias.sp
 .include clampbias.sp
+.include trimcap.sp
 
 .subckt panflf vinp vinn voutp voutn vdd vss vref trim0 trim1 trim2 trim3 test osc
 
@@ -15,6 +16,7 @@ xbias vdd vss vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng bias
 xloads vdd vss vref tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
 xcasbias vcn vref tn0 vdd vss casbias
 xclampbias vnf vref tn0 vdd vss clampbias
+xtrimsel vdd vss trim0 trim1 trim2 trim3 sel1 sel2 sel4 sel8 trimsel
 
 * node 1: input OTA, leader feedback from all five nodes
 xint1 n1p n1n vinp vinn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc1 tn0 vnf integ notas=6
@@ -32,10 +34,10 @@ xneg1e n1p n1n vng vss negr
 xneg1f n1p n1n vng vss negr
 xc1p1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc1p2 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc1ptrim n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.951 l=6.951
+xc1ptrim n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.870 l=6.870
 xc1n1 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc1n2 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc1ntrim n1n n1p sky130_fd_pr__cap_mim_m3_1 w=6.951 l=6.951
+xc1ntrim n1n n1p sky130_fd_pr__cap_mim_m3_1 w=6.870 l=6.870
 
 * nodes 2 to 5
 xint2 n2p n2n n1p n1n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc2 tn0 vnf integ notas=1
@@ -50,9 +52,7 @@ xc3p6 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3p7 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3p8 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3p9 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc3p10 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc3p11 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc3ptrim n3p n3n sky130_fd_pr__cap_mim_m3_1 w=5.379 l=5.379
+xc3ptrim n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
 xc3n1 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3n2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3n3 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
@@ -62,9 +62,8 @@ xc3n6 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3n7 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3n8 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3n9 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc3n10 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc3n11 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc3ntrim n3n n3p sky130_fd_pr__cap_mim_m3_1 w=5.379 l=5.379
+xc3ntrim n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.786 l=9.786
+xtcap3 n3p n3n sel1 sel2 sel4 sel8 vss trimcap fingers=1.5
 
 * node 4 takes its lines through the test-mode network, which swaps its
 * input OTA for the test OTA cross-wired from node 5
@@ -82,8 +81,7 @@ xc4p8 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4p9 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4p10 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4p11 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc4p12 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc4ptrim n4p n4n sky130_fd_pr__cap_mim_m3_1 w=8.368 l=8.368
+xc4ptrim n4p n4n sky130_fd_pr__cap_mim_m3_1 w=4.585 l=4.585
 xc4n1 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4n2 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4n3 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
@@ -95,8 +93,8 @@ xc4n8 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4n9 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4n10 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4n11 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc4n12 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc4ntrim n4n n4p sky130_fd_pr__cap_mim_m3_1 w=8.368 l=8.368
+xc4ntrim n4n n4p sky130_fd_pr__cap_mim_m3_1 w=4.585 l=4.585
+xtcap4 n4p n4n sel1 sel2 sel4 sel8 vss trimcap fingers=1.81
 xtestsw vdd vss test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng n4p n4n n5p n5n
 + ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc vcn tvcn lc4 tlc4 testsw
 
@@ -134,12 +132,7 @@ xc5p30 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5p31 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5p32 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5p33 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5p34 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5p35 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5p36 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5p37 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5p38 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5ptrim n5p n5n sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
+xc5ptrim n5p n5n sky130_fd_pr__cap_mim_m3_1 w=8.366 l=8.366
 xc5n1 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5n2 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5n3 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
@@ -173,12 +166,8 @@ xc5n30 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5n31 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5n32 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5n33 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5n34 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5n35 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5n36 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5n37 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5n38 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5ntrim n5n n5p sky130_fd_pr__cap_mim_m3_1 w=2.98 l=2.98
+xc5ntrim n5n n5p sky130_fd_pr__cap_mim_m3_1 w=8.366 l=8.366
+xtcap5 n5p n5n sel1 sel2 sel4 sel8 vss trimcap fingers=5.1
 
 * output: alpha1 through the attenuator, alpha3, alpha5, into a diode-connected load OTA
 xatten n1p n1n a1p a1n vss atten
