@@ -44,6 +44,30 @@ xcgroundn outn vss sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xcell outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc tcm vnf integ notas=6
 .ends integ_n1
 
-.subckt integ_n4 outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc tcm vnf
-xcell outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc tcm vnf integ notas=2
+.subckt integ_n4 outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc share tcm vnf
+* The OTA's common-mode share leaves the cell on its own port, so the test network
+* can hold it off in test mode while the cmfb's line drives the test OTA's share.
+* With its tails off, a share left on lc would only push current into the node.
+xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 share vcp vcn ota
+xnegr outp outn vng vss negr
+xcmfb outp outn vref lc vdd vss tcm vcp cmfb notas=2
+xclamp outp outn vnf vdd vss clamp
+
+* C2 array, as in integ
+xcfloatp1 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp2 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp3 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp4 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp5 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatp6 outp outn sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatptrim outp outn sky130_fd_pr__cap_mim_m3_1 w=4.465 l=4.465
+xcfloatn1 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn2 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn3 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn4 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn5 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatn6 outn outp sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcfloatntrim outn outp sky130_fd_pr__cap_mim_m3_1 w=4.465 l=4.465
+xcgroundp outp vss sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xcgroundn outn vss sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 .ends integ_n4

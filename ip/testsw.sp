@@ -23,7 +23,7 @@ xtestoff tested on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 .subckt testsw vdd vss test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng v4p v4n v5p v5n
 + ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng
-+ ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc vcn tvcn lc tlc
++ ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc vcn nvcn tvcn lc nlc tlc
 
 * mode inverters
 xtestbp testb test vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,15 +44,19 @@ xlp2 lp2 nlp2 tlp2 vdd vss testi testb testsw_load
 xlp4 lp4 nlp4 tlp4 vdd vss testi testb testsw_load
 xlp8 lp8 nlp8 tlp8 vdd vss testi testb testsw_load
 
-* test OTA's share of the node-4 common-mode line
-* Held at vdd in normal mode, since the idle OTA has no tail to take the share's
-* current, which pushed the node-4 loop to the end of its range.
-xlc lc unusedlc tlc vdd vss testi testb testsw_load
+* common-mode share of the node-4 OTAs
+* The cmfb's line lc4 reaches only the active OTA's share. The idle OTA has no
+* tail to take its share's current, so its share is held at vdd, or it would push
+* node 4's loop to the end of its range.
+xlc lc nlc tlc vdd vss testi testb testsw_load
 
-* test OTA's NMOS cascode line
-* Held at vss in normal mode. With its tails off, cascodes left on the shared
-* line would tie the idle pair's drains to node 4, and the pair's gate caps
-* would couple node 5 into node 4 (about 30 fF, 6 mrad on both nodes).
+* NMOS cascode lines of the node-4 OTAs
+* The idle OTA's cascodes are held at vss. Left on, they would tie the idle
+* pair's drains to node 4, and its gate caps would couple the idle inputs into
+* node 4 (about 30 fF, 6 mrad on nodes 4 and 5).
+xvcnnormp nvcn testi vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcnnormn nvcn testb vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcnnormoff nvcn testi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcnp tvcn testb vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcnn tvcn testi vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcnoff tvcn testb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -86,7 +90,7 @@ xboostn v4n v4p bsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64
 xboostt1 bsrc ttn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xboostt2 bsrc ttn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* loss doublet, 4.5 tail units a pair
+* loss doublet, 4.75 tail units a pair
 * Each pair is diode-connected with a 16:1 width ratio, which offsets its
 * halves by kT/q ln 16. The loss is weak at small swing, so the boost pair
 * grows the oscillation quickly, and it rises steeply near 50 mV, where it
@@ -94,18 +98,23 @@ xboostt2 bsrc ttn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * ratios only. Each 10% more loss current takes about 12 mV off the swing.
 xlossap v4p v4p lsrca vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xlossan v4n v4n lsrca vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 ad=0.51 as=0.51 pd=4.08 ps=4.08
-xlossat1 lsrca ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xlossat2 lsrca ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xlossat1 lsrca ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=2 ad=2.76 as=2.76 pd=19.58 ps=19.58
+xlossat2 lsrca ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=2 ad=2.76 as=2.76 pd=19.58 ps=19.58
 xlossbp v4p v4p lsrcb vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 ad=0.51 as=0.51 pd=4.08 ps=4.08
 xlossbn v4n v4n lsrcb vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xlossbt1 lsrcb ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xlossbt2 lsrcb ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xlossbt1 lsrcb ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=2 ad=2.76 as=2.76 pd=19.58 ps=19.58
+xlossbt2 lsrcb ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=2 ad=2.76 as=2.76 pd=19.58 ps=19.58
 
-* supply for boost and loss, 5.5 load units a side
-* These come on with the test OTA's loads through tlp0, as the tails come on
-* through ttn0, so the node-4 currents stay balanced while the lines switch.
-xsupplyp v4p tlp0 vdd vdd sky130_fd_pr__pfet_01v8 w=16.5 l=0.5 ad=4.79 as=4.79 pd=33.58 ps=33.58
-xsupplyn v4n tlp0 vdd vdd sky130_fd_pr__pfet_01v8 w=16.5 l=0.5 ad=4.79 as=4.79 pd=33.58 ps=33.58
+* supply for boost and loss, 5.75 load units a side
+* Each side is the slice's degenerated load at 5.75 slices (W 17.25, L 1, source
+* resistor 2.0125 by 7 um), so it tracks the 5.75 tail units of sink per side
+* over the corners. These come on with the test OTA's loads through tlp0, as the
+* tails come on through ttn0, so the node-4 currents stay balanced while the
+* lines switch.
+xsupplyrp vdd supplysp vss sky130_fd_pr__res_high_po w=2.0125 l=7
+xsupplyrn vdd supplysn vss sky130_fd_pr__res_high_po w=2.0125 l=7
+xsupplyp v4p tlp0 supplysp vdd sky130_fd_pr__pfet_01v8 w=17.25 l=1 nf=6 ad=5.00 as=5.00 pd=35.08 ps=35.08
+xsupplyn v4n tlp0 supplysn vdd sky130_fd_pr__pfet_01v8 w=17.25 l=1 nf=6 ad=5.00 as=5.00 pd=35.08 ps=35.08
 
 * slicer input stage
 * A small pair keeps node 5 light, and the two stages square node 5 from

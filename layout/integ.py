@@ -450,8 +450,11 @@ class Floor:
         return dy
 
 
-def finish(canvas, floors, ports, centre, first=()):
-    """Tracks, straps and the spine centred on x = centre; first are its leftmost columns."""
+def finish(canvas, floors, ports, centre, first=(), before=None):
+    """Tracks, straps and the spine centred on x = centre; first are its leftmost columns.
+
+    before maps a net to the net whose column it is placed just before.
+    """
     channels = [channel for floor in floors for channel in floor.channels]
     straps = [strap for floor in floors for strap in floor.straps]
     seen = {}
@@ -462,6 +465,10 @@ def finish(canvas, floors, ports, centre, first=()):
         seen[net] = seen.get(net, 0) + 2
     shared = [net for net in seen if seen[net] > 1 or net in ports]
     shared = [net for net in first if net in shared] + [net for net in shared if net not in first]
+    for net, neighbour in (before or {}).items():
+        if net in shared and neighbour in shared:
+            shared.remove(net)
+            shared.insert(shared.index(neighbour), net)
     spine = Spine(shared, snap(centre + len(shared) * SPINE_PITCH / 2))
     for channel in channels:
         channel.draw_tracks(canvas, spine)
@@ -590,8 +597,8 @@ def ota_slice(bands, x, group, mirrored):
                 ((right["upper"], "down"), (right["load_source"], "up"), "lp" + group), KIND["load"])
 
 
-def share_slice(bands, x, mirrored):
-    """One column of the common-mode share."""
+def share_slice(bands, x, mirrored, gate):
+    """One column of the common-mode share, its loads gated by gate."""
     _, _, _, _, pcascodes, loads = bands
     width = snap(SHARE["width"] * SHARE["slices"] / SHARE["columns"])
     size = (width, SHARE["length"], 1)
@@ -602,7 +609,7 @@ def share_slice(bands, x, mirrored):
                 ((right[0], "up"), (right[1], "down"), "vcp"), "pfet_lvt")
     length = 2 * SHARE["length"] + 3 * COLUMN
     found, _ = strip(loads.canvas, centred(x, length), 0, width, SHARE["length"],
-                     [(left[0], "down"), ("vdd", "up"), (right[0], "down")], ["lc"] * 2, "pfet")
+                     [(left[0], "down"), ("vdd", "up"), (right[0], "down")], [gate] * 2, "pfet")
     loads.add(found)
 
 
@@ -612,7 +619,7 @@ def well_and_taps(band, well, right, top, left=0.0):
         band.canvas.rect("nwell", left - 0.18, -1.08, right + 0.18, top + 0.18)
 
 
-def ota(floor):
+def ota(floor, share_gate="lc"):
     names = ("tail", "cross", "pair", "ncascode", "pcascode", "load")
     bands = [Band(name + "s") for name in names]
     start = 2.0
@@ -622,7 +629,7 @@ def ota(floor):
         x = start + index * SLICE_PITCH
         mirrored = index >= len(columns) // 2
         if group == "share":
-            share_slice(bands, x, mirrored)
+            share_slice(bands, x, mirrored, share_gate)
         else:
             ota_slice(bands, x, group, mirrored)
     right = start + len(columns) * SLICE_PITCH
@@ -821,7 +828,8 @@ def bypass_caps(floor):
 def draw(path, name="integ", notas=1):
     canvas = Canvas(name)
     base = Floor(canvas)
-    width = ota(base)
+    split = name in SPLIT_SHARE
+    width = ota(base, "share" if split else "lc")
     axis = width / 2
 
     rows = support_rows(notas)
@@ -834,8 +842,9 @@ def draw(path, name="integ", notas=1):
     bypass_caps(array)
 
     # outputs' and inputs' columns between quiet ones, tcm and vref at the ends
-    finish(canvas, [base, middle, array], PORTS, axis,
-           first=["tcm", "inp", "vss", "outp", "outn", "vdd", "inn", "vref"])
+    finish(canvas, [base, middle, array], (PORTS + ["share"]) if split else PORTS, axis,
+           first=["tcm", "inp", "vss", "outp", "outn", "vdd", "inn", "vref"],
+           before={"lc": "share"})
     canvas.library.write_gds(path)
     (x0, y0), (x1, y1) = canvas.bbox()
     print("%s %.2f x %.2f um" % (name, x1 - x0, y1 - y0))
@@ -843,6 +852,9 @@ def draw(path, name="integ", notas=1):
 
 # the cells of ip/integ.sp, by the notas of their cmfb
 VARIANTS = {"integ": 1, "integ_n1": 6, "integ_n4": 2}
+
+# cells whose OTA share has its own port beside lc, for the test network to switch
+SPLIT_SHARE = {"integ_n4"}
 
 if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else "build"

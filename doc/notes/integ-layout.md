@@ -14,6 +14,11 @@ parameter, so ip/integ.sp wraps integ in one subcircuit for each drawn value:
 
 The notas-scaled devices are drawn as notas fingers of their one-OTA width.
 
+In integ_n4 the OTA's common-mode share has its own port (share), so that the test
+network can hold it off in test mode while the cmfb's line lc drives the test OTA's
+share. Its four share columns are gated by share instead of lc, and the share
+column of the spine sits next to the lc column.
+
 ## Floorplan
 
 The OTA is one row of 35 columns across the bottom of the cell. Each of the 31 middle

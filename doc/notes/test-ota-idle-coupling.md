@@ -10,4 +10,4 @@ The test OTA's common-mode share took the live node-4 line (lc4) in normal mode.
 
 ## Fix
 
-The test network now passes lc4 to the test OTA's share (tlc4) and the cascode line to its cascodes (tvcn) only in test mode, and holds them at vdd and vss in normal mode. Node 4 reads -0.39 mrad and node 5 +0.11 mrad at tt. In test mode int4's own share still takes lc4 with its tails off, so the test-mode bench needs the same split on the integrator side (a separate share port on integ).
+The test network now passes lc4 to the test OTA's share (tlc4) and the cascode line to its cascodes (tvcn) only in test mode, and holds them at vdd and vss in normal mode. Node 4 reads -0.39 mrad and node 5 +0.11 mrad at tt. In test mode int4's own share still took lc4 with its tails off. integ_n4 now has a separate share port and int4's cascodes their own line, both switched the same way (testsw-share-split.md).

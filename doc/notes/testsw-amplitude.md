@@ -25,4 +25,4 @@ The ratio was set in the scratch rig (real OTAs, kit capacitors, bench-side bias
 | 16:1 | 4.5 | 54 mV | moderate |
 | 16:1 | 5 | 33 mV, still growing | slow |
 
-The 16:1 doublet is less sensitive to the current ratio than the 8:1, and we use 4.5 units a pair. Growth near the balance point stays slow, so the kick was raised to about 38 mV, most of the settled swing. In the whole filter at ss_hot (code 7, bias generator stood in by ideal sources), the start took 4.4 us with a 30 mV kick and 2.4 us with 38 mV. The kick capacitors are placed on both sides and tied to vss in normal mode, and with the boost and loss devices testsw adds 0.20 pF to the differential capacitance of node 4 (0.22 pF in test mode).
+The 16:1 doublet is less sensitive to the current ratio than the 8:1. We first used 4.5 units a pair, and on the cascoded slice moved to 4.75 (testsw-share-split.md). Growth near the balance point stays slow, so the kick was raised to about 38 mV, most of the settled swing. In the whole filter at ss_hot (code 7, bias generator stood in by ideal sources), the start took 4.4 us with a 30 mV kick and 2.4 us with 38 mV. The kick capacitors are placed on both sides and tied to vss in normal mode, and with the boost and loss devices testsw adds 0.20 pF to the differential capacitance of node 4 (0.22 pF in test mode).
