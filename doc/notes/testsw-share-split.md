@@ -20,15 +20,15 @@ Operating points with test high at tt and code 7:
 | int4's share held at vdd | 1.631 V | 0.940 V | 1.047 V |
 | Boost, loss and supplies removed | 1.210 V | 0.969 V | 0.755 V |
 | Both | 1.031 V | 1.008 V | 0.691 V |
-| Fixed (split share and degenerated supplies) | 1.052 V | 1.001 V | 0.698 V |
+| Fixed, with the loss at 4.75 units (below) | 1.050 V | 1.002 V | 0.697 V |
 
 ## Fix
 
 integ_n4 now brings its OTA's share out on its own port (share), and testsw passes lc4 to it (nlc4) in normal mode and holds it at vdd in test mode, the mirror image of the test OTA's tlc4. int4's NMOS cascodes now take nvcn, which testsw passes from vcn in normal mode and holds at vss in test mode, as it does tvcn for the test OTA. So in either mode one OTA's share and cascodes sit on node 4, and the idle OTA's are held off. No switch sits in a signal path.
 
-Each supply is now the slice's degenerated load at 5.5 slices (W 16.5, L 1, six fingers, and a 1.925 by 7 um res_high_po in its source), so it tracks the sinks over the corners. With node 4 held at 1.0 V it gives 34.2 uA a side against 32.5 uA of sink.
+Each supply is now the slice's degenerated load (L 1, six fingers, a res_high_po of the slices' 7 um length in its source), so it tracks the sinks over the corners. At 5.5 slices it gave 34.2 uA a side against 32.5 uA of sink with node 4 held at 1.0 V.
 
-With only these changes the oscillator started at every corner, but node 4 peaked at 70.01 mV at ss_hot (60.8 mV at tt), on the 70 mV limit. The loss doublet now has 4.75 tail units a pair against 4.5, and the supplies 5.75 load units a side to match. The testmode bench, each corner at its best code:
+With only these changes the oscillator started at every corner, but node 4 peaked at 70.01 mV at ss_hot (60.8 mV at tt), on the 70 mV limit. The loss doublet now has 4.75 tail units a pair against 4.5, and the supplies 5.75 load units a side to match (W 17.25 and a 2.0125 um wide resistor), which give 35.5 uA a side against 34.0 uA of sink. The testmode bench, each corner at its best code:
 
 | Corner | Code | start_us | v4_peak_mv | count | count_error_pct |
 |---|---|---|---|---|---|
