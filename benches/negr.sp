@@ -74,8 +74,8 @@ einn2 i2n cm f2 0 -0.5
 * The network's boost pair, loss doublet and kick sit on a node of their own
 * held at the common mode, because in test mode they make node 4 oscillate on
 * purpose. Only the line steering acts on the measured node.
-xota4 a4 b4 i4p i4n vdd 0 ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 lc4 vcp vcn ota
-xtest4 a4 b4 i4p i4n vdd 0 ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tlc4 vcp tvcn ota
+xota4 a4 b4 i4p i4n vdd 0 ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nlc4 vcp nvcn ota
+xtest4 a4 b4 i4p i4n vdd 0 ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tlc4 tvcp tvcn ota
 xcm4 a4 b4 vref lc4 vdd 0 tn0 vcp cmfb notas=2
 xclamp4 a4 b4 vnf vdd 0 clamp
 vm4p a4 u4p 0
@@ -83,7 +83,7 @@ vm4n b4 u4n 0
 xneg4 u4p u4n nvng 0 negr
 xneg4t u4p u4n tvng 0 negr
 xtestsw vdd 0 test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng boostp boostn cm cm
-+ ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc vcn tvcn lc4 tlc4 testsw
++ ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc vcn nvcn tvcn lc4 nlc4 tlc4 vcp tvcp testsw
 vboostp boostp 0 1.0
 vboostn boostn 0 1.0
 itest4 b4 a4 dc 0 ac 1u

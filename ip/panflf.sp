@@ -68,7 +68,7 @@ xtcap3 n3p n3n sel1 sel2 sel4 sel8 vss trimcap fingers=1.5
 * node 4 takes its lines through the test-mode network, which swaps its
 * input OTA for the test OTA cross-wired from node 5
 xint4 n4p n4n n3p n3n vdd vss vref ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 vcp nvcn nvng lc4 nlc4 tn0 vnf integ_n4
-xtest4 n4p n4n n5n n5p vdd vss ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tlc4 vcp tvcn ota
+xtest4 n4p n4n n5n n5p vdd vss ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tlc4 tvcp tvcn ota
 xneg4t n4p n4n tvng vss negr
 xc4p1 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4p2 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
@@ -97,7 +97,7 @@ xc4ntrim n4n n4p sky130_fd_pr__cap_mim_m3_1 w=4.585 l=4.585
 xtcap4 n4p n4n sel1 sel2 sel4 sel8 vss trimcap fingers=1.81
 xtestsw vdd vss test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng n4p n4n n5p n5n
 + ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc
-+ vcn nvcn tvcn lc4 nlc4 tlc4 testsw
++ vcn nvcn tvcn lc4 nlc4 tlc4 vcp tvcp testsw
 
 xint5 n5p n5n n4p n4n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc5 tn0 vnf integ notas=1
 xc5p1 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53

@@ -23,7 +23,7 @@ xtestoff tested on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 .subckt testsw vdd vss test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng v4p v4n v5p v5n
 + ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng
-+ ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc vcn nvcn tvcn lc nlc tlc
++ ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc vcn nvcn tvcn lc nlc tlc vcp tvcp
 
 * mode inverters
 xtestbp testb test vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -60,6 +60,13 @@ xvcnnormoff nvcn testi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xvcnp tvcn testb vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcnn tvcn testi vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcnoff tvcn testb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* test OTA's PMOS cascode line
+* Held at vdd in normal mode. On the live vcp line the idle cascodes stay
+* inverted above their floating sources, and that channel capacitance on node 4
+* moved by about 0.7% of C4 between tt and ss_hot.
+xvcpp tvcp testb vcp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcpn tvcp testi vcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvcpoff tvcp testi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * kick delay
 * The 0.42/1 PMOS on tlp0 takes the 0.1 pF delay capacitor to the inverter
