@@ -5,11 +5,11 @@
 * and 2 x 416 kOhm loads node 1 with 0.004 G
 xtopp inp outp vss sky130_fd_pr__res_high_po w=0.35 l=446
 xtopn inn outn vss sky130_fd_pr__res_high_po w=0.35 l=446
-xbottom outp outn vss sky130_fd_pr__res_high_po w=0.69 l=29.5
+xbottom outp outn vss sky130_fd_pr__res_high_po w=0.69 l=30.63
 
 * compensation: Rtop Ctop = Rbottom Cbottom, less the OTA's input capacitance
 xctopp inp outp sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xctopn inn outn sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xcbottomp outp outn sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
-xcbottomn outn outp sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+xcbottomp outp outn sky130_fd_pr__cap_mim_m3_1 w=16.376 l=16.376
+xcbottomn outn outp sky130_fd_pr__cap_mim_m3_1 w=16.376 l=16.376
 .ends atten
