@@ -32,6 +32,8 @@ side's source cancel the pair's gate-capacitance lag at every corner.
 
 ## Results
 
+Later changes (trim-code gate dummies on nodes 3 to 5, recalibrated output weights, the load replica at the slices' centre-node voltage, the split test-mode lines and the bias amplifier that converges at 1.7 V) were checked per bench, not by a whole run: `signoff sim signoff/panflf.toml ac startup testmode --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on commit e682644 reads a passband ripple of 0.57 dB at tt and 1.002 dB at ss_cold and a supply ripple of 1.21 dB at ss_cold and 1.9 V, all on the schematic. The CI log holds the whole run of the committed state.
+
 The figures are from `signoff run signoff/panflf.toml` on commit e609660, run whole
 in a work tree of that commit (not a clean clone), with every integrator cell as
 its schematic. The drawn cells (below) pass DRC and LVS and are extracted by
