@@ -13,7 +13,7 @@ xsel8n sel8 trim3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.5
 .ends trimsel
 
 * One node's dummies. An enabled slice loads the node with its pair's bootstrapped
-* gate capacitance, about 14 fF a side, and a disabled one with almost none. Every
+* gate capacitance, about 7 fF a side, and a disabled one with almost none. Every
 * node carries two OTA inputs, so the smallest node, node 2, moves most with the
 * code. Each dummy is a pair-sized LVT gate whose channel is inverted while its
 * group is on, and fingers gives the extra pair-gate units a slice that bring the
