@@ -45,7 +45,7 @@ let ncasc_mv = 1e4
 let pcasc_mv = 1e4
 let load_mv = 1e4
 let pair_mv = 1e4
-foreach group xbase xtrim1 xtrim2 xtrim4
+foreach group xbase_1 xbase_2 xbase_3 xbase_4 xbase_5 xbase_6 xbase_7 xbase_8 xbase_9 xbase_10 xbase_11 xbase_12 xbase_13 xbase_14 xbase_15 xbase_16 xtrim1_1 xtrim2_1 xtrim2_2 xtrim4_1 xtrim4_2 xtrim4_3 xtrim4_4
   let margin = 1e3*(@m.xheld.{$group}.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xheld.{$group}.xtail.msky130_fd_pr__nfet_01v8[vdsat])
   let tail_mv = min(tail_mv, margin)
   foreach side p n
@@ -59,10 +59,10 @@ foreach group xbase xtrim1 xtrim2 xtrim4
     let load_mv = min(load_mv, margin)
   end
 end
-let tail_ua = 1e6*@m.xheld.xbase.xtail.msky130_fd_pr__nfet_01v8[id]/16
+let tail_ua = 1e6*@m.xheld.xbase_1.xtail.msky130_fd_pr__nfet_01v8[id]
 let free_cm = (v(freep) + v(freen))/2
-let pair_drain = v(xheld.xbase.dn)
-let centre = v(xheld.xbase.mid)
+let pair_drain = v(xheld.xbase_1.dn)
+let centre = v(xheld.xbase_1.mid)
 let vcn_level = v(vcn)
 set tail_mv = "$&tail_mv"
 set ncasc_mv = "$&ncasc_mv"
@@ -122,9 +122,9 @@ foreach code 0 15
   end
   op
   if $code = 0
-    set groups = ( xbase )
+    set groups = ( xbase_1 xbase_2 xbase_3 xbase_4 xbase_5 xbase_6 xbase_7 xbase_8 xbase_9 xbase_10 xbase_11 xbase_12 xbase_13 xbase_14 xbase_15 xbase_16 )
   else
-    set groups = ( xbase xtrim1 xtrim2 xtrim4 xtrim8 )
+    set groups = ( xbase_1 xbase_2 xbase_3 xbase_4 xbase_5 xbase_6 xbase_7 xbase_8 xbase_9 xbase_10 xbase_11 xbase_12 xbase_13 xbase_14 xbase_15 xbase_16 xtrim1_1 xtrim2_1 xtrim2_2 xtrim4_1 xtrim4_2 xtrim4_3 xtrim4_4 xtrim8_1 xtrim8_2 xtrim8_3 xtrim8_4 xtrim8_5 xtrim8_6 xtrim8_7 xtrim8_8 )
   end
   let least = 1e4
   foreach group $groups

@@ -2,13 +2,51 @@
 .include ota_group.sp
 
 .subckt ota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc vcp vcn scale=1
-* base group gives 5 slices of its load current to the common-mode share,
+* Every slice is its own instance, so its sources, centre, drains and load
+* sources are nets of that slice alone, as the cell draws them. A net shared by
+* a group would carry the group's wiring on every pair's sources, a phase lead.
+
+* base group, which gives 5 slices of its load current to the common-mode share,
 * a fifth of the load at code 7
-xbase outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={16*scale} loadshare=0.6875
+xbase_1 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_2 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_3 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_4 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_5 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_6 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_7 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_8 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_9 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_10 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_11 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_12 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_13 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_14 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_15 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
+xbase_16 outp outn inp inn vdd vss tn0 lp0 vcp vcn ota_slice slices={scale} rlength=0.945 loadshare=0.6875
 xshare outp outn vdd lc vcp ota_cmshare slices={5*scale}
-xtrim1 outp outn inp inn vdd vss tn1 lp1 vcp vcn ota_slice slices={1*scale}
-xtrim2 outp outn inp inn vdd vss tn2 lp2 vcp vcn ota_slice slices={2*scale}
-xtrim4 outp outn inp inn vdd vss tn4 lp4 vcp vcn ota_slice slices={4*scale}
-xtrim8 outp outn inp inn vdd vss tn8 lp8 vcp vcn ota_slice slices={8*scale}
+
+* trim group 1
+xtrim1_1 outp outn inp inn vdd vss tn1 lp1 vcp vcn ota_slice slices={scale} rlength=0.945
+
+* trim group 2
+xtrim2_1 outp outn inp inn vdd vss tn2 lp2 vcp vcn ota_slice slices={scale} rlength=0.945
+xtrim2_2 outp outn inp inn vdd vss tn2 lp2 vcp vcn ota_slice slices={scale} rlength=0.945
+
+* trim group 4
+xtrim4_1 outp outn inp inn vdd vss tn4 lp4 vcp vcn ota_slice slices={scale} rlength=0.945
+xtrim4_2 outp outn inp inn vdd vss tn4 lp4 vcp vcn ota_slice slices={scale} rlength=0.945
+xtrim4_3 outp outn inp inn vdd vss tn4 lp4 vcp vcn ota_slice slices={scale} rlength=0.945
+xtrim4_4 outp outn inp inn vdd vss tn4 lp4 vcp vcn ota_slice slices={scale} rlength=0.945
+
+* trim group 8
+xtrim8_1 outp outn inp inn vdd vss tn8 lp8 vcp vcn ota_slice slices={scale} rlength=0.945
+xtrim8_2 outp outn inp inn vdd vss tn8 lp8 vcp vcn ota_slice slices={scale} rlength=0.945
+xtrim8_3 outp outn inp inn vdd vss tn8 lp8 vcp vcn ota_slice slices={scale} rlength=0.945
+xtrim8_4 outp outn inp inn vdd vss tn8 lp8 vcp vcn ota_slice slices={scale} rlength=0.945
+xtrim8_5 outp outn inp inn vdd vss tn8 lp8 vcp vcn ota_slice slices={scale} rlength=0.945
+xtrim8_6 outp outn inp inn vdd vss tn8 lp8 vcp vcn ota_slice slices={scale} rlength=0.945
+xtrim8_7 outp outn inp inn vdd vss tn8 lp8 vcp vcn ota_slice slices={scale} rlength=0.945
+xtrim8_8 outp outn inp inn vdd vss tn8 lp8 vcp vcn ota_slice slices={scale} rlength=0.945
 
 .ends ota

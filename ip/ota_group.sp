@@ -1,7 +1,7 @@
-* One trim group of the OTA: slices unit slices in parallel, one finger each
+* One unit slice of the OTA, or slices of them merged one finger each (alpha3 OTA, bias replica)
 * A fractional slices (the weighted OTAs) keeps each device's W/L and lengthens it below its least width.
 
-.subckt ota_slice outp outn inp inn vdd vss tn lp vcp vcn slices=1 loadshare=1
+.subckt ota_slice outp outn inp inn vdd vss tn lp vcp vcn slices=1 loadshare=1 rlength=1
 
 * input pair, gm/ID about 13 at 5.8 uA a side
 xpairp dn inp sp vss sky130_fd_pr__nfet_01v8_lvt w={max(2.4*slices,0.42)} l={1*max(2.4*slices,0.42)/(2.4*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(2.4*slices,0.42)} as={0.29*max(2.4*slices,0.42)} pd={2*max(2.4*slices,0.42)+0.58} ps={2*max(2.4*slices,0.42)+0.58}
@@ -26,8 +26,11 @@ xncascn outp vcn dp vss sky130_fd_pr__nfet_01v8 w={max(1.5*slices,0.42)} l={0.15
 * holds the length sets the tail, 11.6 uA a slice, and the slice's THD follows
 * that current rather than the pair's gm/ID. At 17.2 um (9.6 uA) THD missed its row.
 * Kept narrow because its substrate capacitance puts a phase lead on the slice.
-xdegenp sp mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={19*max(0.345*slices,0.35)/(0.345*slices)}
-xdegenn sn mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={19*max(0.345*slices,0.35)/(0.345*slices)}
+* A slice written alone passes rlength 0.945: at the 0.35 um least width the
+* kit's narrow-width term reads 5.5% above the wide group's share (20.14 against
+* 19.08 kOhm at tt), and the shorter strip keeps the tail current and G.
+xdegenp sp mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={rlength*19*max(0.345*slices,0.35)/(0.345*slices)}
+xdegenn sn mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={rlength*19*max(0.345*slices,0.35)/(0.345*slices)}
 
 * centre-fed tail, whose noise stays common-mode
 xtail mid tn vss vss sky130_fd_pr__nfet_01v8 w={max(8*slices,0.42)} l={2*max(8*slices,0.42)/(8*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(8*slices,0.42)} as={0.29*max(8*slices,0.42)} pd={2*max(8*slices,0.42)+0.58} ps={2*max(8*slices,0.42)+0.58}
@@ -59,6 +62,15 @@ xcascn outp vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w={max(3*slices,0.42)} l={0.5
 * The bias generator's G replica: a slice without a cascode line. Its cascode
 * gates sit on vdd, so the pair's drains follow the replica outputs (0.86 to
 * 1.05 V), which moves its G by well under the trim's step.
-.subckt ota_group outp outn inp inn vdd vss tn lp vcp slices=1
-xslice outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices}
+* It is written as eight separate slices, as the OTA is, so that its
+* degeneration strips are the OTA's and follow them over the corners.
+.subckt ota_group outp outn inp inn vdd vss tn lp vcp slices=8
+xslice_1 outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices/8} rlength=0.945
+xslice_2 outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices/8} rlength=0.945
+xslice_3 outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices/8} rlength=0.945
+xslice_4 outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices/8} rlength=0.945
+xslice_5 outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices/8} rlength=0.945
+xslice_6 outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices/8} rlength=0.945
+xslice_7 outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices/8} rlength=0.945
+xslice_8 outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices/8} rlength=0.945
 .ends ota_group

@@ -29,9 +29,8 @@ MIM_TRACK_WIDTH = 0.4
 
 # Sizes of one unit slice as ip/ota_group.sp writes them for slices=1. A
 # device is (width, length, fingers), drawn as fingers of width / fingers in
-# every slice; a group's wide device in the schematic is these fingers in
-# parallel. Resistors are drawn once a group, sized from the same entries as
-# the schematic's formulas.
+# every slice. Resistors are (width, length) before the schematic's widening to
+# the least width, which keeps their value.
 SLICE = {
     "pair": (2.4, 1.0, 1),
     "cross": (0.625, 1.0, 1),
@@ -39,7 +38,7 @@ SLICE = {
     "tail": (8.0, 2.0, 1),
     "pcascode": (8.0, 0.5, 1),
     "load": (3.0, 1.0, 1),
-    "degeneration": (0.345, 19.0),
+    "degeneration": (0.345, 19.0 * 0.945),
     "load_degeneration": (0.35, 7.0),
 }
 KIND = {"pair": "nfet_lvt", "cross": "nfet_lvt", "ncascode": "nfet", "tail": "nfet",
@@ -189,7 +188,10 @@ def strip(canvas, x0, y0, width, length, columns, gates, kind):
         centre = x0 + COLUMN / 2 + index * pitch
         low, high = licon_column(canvas, centre, y0, y1)
         canvas.rect("met1", centre - 0.115, low, centre + 0.115, high)
-        terminals.append(Terminal(net, centre, high if side == "up" else low, side, 0.23))
+        if side in ("up", "both"):
+            terminals.append(Terminal(net, centre, high, "up", 0.23))
+        if side in ("down", "both"):
+            terminals.append(Terminal(net, centre, low, "down", 0.23))
     return terminals, x1
 
 
@@ -308,13 +310,28 @@ def clamp_pair(canvas, x0, fingers, width, length, outp, outn, vdd):
 # rows) and lands on its net's track (met2, or met4) in the channel beside the
 # band. Tracks meet the spine, one met3 column a net, which joins the channels.
 
+# Slice-local nets are named NET@COLUMN. The same net of every slice shares one
+# lane of the channel, each slice's piece spanning its own column only.
+LANES = {"sp": "source", "sn": "source", "mid": "mid", "dn": "drain", "dp": "drain",
+         "cp": "upper", "cn": "upper", "lsp": "load_source", "lsn": "load_source"}
+
+
+def lane(net):
+    return LANES[net.split("@")[0]] if "@" in net else net
+
+
+def local(net):
+    return "@" in net
+
+
 class Channel:
 
     def __init__(self, terminals, side, upper, order=(), shields=()):
         self.terminals = terminals
         self.side = side
         self.upper = upper
-        nets = list(OrderedDict.fromkeys(t.net for t in terminals))
+        nets = list(OrderedDict.fromkeys(lane(t.net) for t in terminals))
+        self.lanes = {lane(t.net) for t in terminals if local(t.net)}
         self.shields = [net for net in shields if net not in nets]
         self.nets = [net for net in order if net in nets or net in self.shields]
         self.nets += [net for net in nets if net not in self.nets]
@@ -324,7 +341,7 @@ class Channel:
 
     def track_y(self, net):
         pitch = MIM_TRACK_PITCH if self.upper else TRACK_PITCH
-        index = self.nets.index(net)
+        index = self.nets.index(lane(net))
         margin = 2.4 if self.upper else 0.4
         # tracks nearest the band take the nets listed first
         if self.side == "down":
@@ -334,6 +351,7 @@ class Channel:
     def draw_stubs(self, canvas):
         stub = "met3" if self.upper else "met1"
         landed = {}
+        reach = []
         for terminal in self.terminals:
             y = self.track_y(terminal.net)
             half = terminal.width / 2
@@ -350,8 +368,16 @@ class Channel:
                 via3_pad(canvas, terminal.x, y)
             else:
                 canvas.rect(stub, terminal.x - half, terminal.y, terminal.x + half, y)
-                via1_pad(canvas, terminal.x, y)
+                # Two stubs of one net that land within a via's spacing share
+                # the first one's via, since overlapping cuts make an oversized via.
+                near = [x for x in landed.get(terminal.net, []) if abs(x - terminal.x) < 0.32]
+                if not near:
+                    via1_pad(canvas, terminal.x, y)
+                reach.append((terminal.x - half, terminal.x + half,
+                              min(terminal.y, y), max(terminal.y, y), terminal.net))
+                reach.append((terminal.x - 0.13, terminal.x + 0.13, y - 0.16, y + 0.16, terminal.net))
             landed.setdefault(terminal.net, []).append(terminal.x)
+        check_spacing(reach, "met1 stubs")
         # pads of one net closer than the metal spacing
         for net, xs in landed.items():
             xs.sort()
@@ -365,7 +391,16 @@ class Channel:
 
     def draw_tracks(self, canvas, spine):
         everywhere = [x for xs in self.landed.values() for x in xs]
-        for net in self.nets:
+        for key in self.nets:
+            if key in self.lanes:
+                pieces = [(min(xs) - 0.2, max(xs) + 0.2, 0, 0, net)
+                          for net, xs in self.landed.items() if lane(net) == key]
+                check_spacing(pieces, "lane " + key)
+                y = self.track_y(key)
+                for left, right, _, _, _ in pieces:
+                    canvas.rect("met2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+                continue
+            net = key
             y = self.track_y(net)
             # shields land nowhere
             xs = list(self.landed.get(net, [min(everywhere), max(everywhere)]))
@@ -383,6 +418,17 @@ class Channel:
                 if net in spine.columns:
                     via2_pad(canvas, spine.x(net), y)
             spine.reach(net, y)
+
+
+def check_spacing(shapes, what, space=0.14):
+    """Stops the drawing where shapes (x0, x1, y0, y1, net) of two nets come closer than space."""
+    shapes = sorted(shapes)
+    for index, (x0, x1, y0, y1, net) in enumerate(shapes):
+        for other in shapes[index + 1:]:
+            if other[0] >= x1 + space:
+                break
+            if other[4] != net and other[2] < y1 + space and y0 < other[3] + space:
+                raise AssertionError("%s: %s and %s meet at x %.3f" % (what, net, other[4], x0))
 
 
 class Spine:
@@ -450,6 +496,38 @@ class Floor:
         return dy
 
 
+    def stack(self, bands, between, below_order=(), above_order=(), shields=()):
+        """Bands one above another, each two sharing the channel between them.
+
+        between lists, for each such channel, its tracks from the bottom up.
+        """
+        downs = [[t for t in band.terminals if t.side == "down"] for band in bands]
+        ups = [[t for t in band.terminals if t.side == "up"] for band in bands]
+        orders = [below_order] + list(between) + [above_order]
+        groups = [downs[0]] + [ups[index] + downs[index + 1] for index in range(len(bands) - 1)]
+        groups.append(ups[-1])
+        channels = [Channel(terminals, "down" if index == 0 else "up", False, order,
+                            [net for net in shields if net in order])
+                    for index, (terminals, order) in enumerate(zip(groups, orders))]
+        y = self.y
+        channels[0].y0 = y
+        y += channels[0].height
+        for band, channel in zip(bands, channels[1:]):
+            low, high = band_extent(band)
+            dy = snap(y - low)
+            self.canvas.moved(band.canvas.cell, self.x, dy)
+            for terminal in band.terminals:
+                terminal.y += dy
+                terminal.x += self.x
+            channel.y0 = high + dy
+            y = channel.y0 + channel.height
+        self.y = y
+        for channel in channels:
+            if channel.terminals:
+                channel.draw_stubs(self.canvas)
+                self.channels.append(channel)
+
+
 def finish(canvas, floors, ports, centre, first=(), before=None):
     """Tracks, straps and the spine centred on x = centre; first are its leftmost columns.
 
@@ -460,7 +538,8 @@ def finish(canvas, floors, ports, centre, first=(), before=None):
     seen = {}
     for channel in channels:
         for net in channel.nets:
-            seen[net] = seen.get(net, 0) + 1
+            if net not in channel.lanes:
+                seen[net] = seen.get(net, 0) + 1
     for net, _, _ in straps:
         seen[net] = seen.get(net, 0) + 2
     shared = [net for net in seen if seen[net] > 1 or net in ports]
@@ -485,25 +564,16 @@ def band_extent(band):
     return box[0][1], box[1][1]
 
 
-# group sizes, as the schematic scales them
+# resistor sizes, as the schematic scales them
 
 MIN_RESISTOR_WIDTH = 0.35
 
 
-def group_resistor(entry, slices):
-    """The (width, length) that ota_group.sp gives a group's resistor."""
+def slice_resistor(entry, share=1.0):
+    """The (width, length) that ota_group.sp gives a slice's resistor."""
     width, length = entry
-    drawn = max(width * slices, MIN_RESISTOR_WIDTH)
-    return snap(drawn), snap(length * drawn / (width * slices))
-
-
-def load_slices(group):
-    return GROUPS[group] * (LOADSHARE if group == BASE else 1.0)
-
-
-def halves(width):
-    """A resistor is split into two halves either side of the axis where both stay legal."""
-    return 2 if snap(width / 2) >= MIN_RESISTOR_WIDTH else 1
+    drawn = max(width * share, MIN_RESISTOR_WIDTH)
+    return snap(drawn), snap(length * drawn / (width * share))
 
 
 PORTS = ["outp", "outn", "inp", "inn", "vdd", "vss", "vref", "tn0", "tn1", "tn2", "tn4", "tn8",
@@ -535,12 +605,12 @@ def fingers(canvas, x, size, first, second, gate, kind, reverse=False):
     return strip(canvas, x, 0, snap(width / count), length, columns, [gate] * count, kind)
 
 
-def side_nets(group):
+def side_nets(group, column):
     """Nets of a slice's two sides: A is the pair device on inp, B the one on inn."""
-    a = dict(gate="inp", source="sp" + group, drain="dn" + group, out="outn",
-             upper="cp" + group, load_source="lsp" + group)
-    b = dict(gate="inn", source="sn" + group, drain="dp" + group, out="outp",
-             upper="cn" + group, load_source="lsn" + group)
+    a = dict(gate="inp", source="sp@%d" % column, drain="dn@%d" % column, out="outn",
+             upper="cp@%d" % column, load_source="lsp@%d" % column)
+    b = dict(gate="inn", source="sn@%d" % column, drain="dp@%d" % column, out="outp",
+             upper="cn@%d" % column, load_source="lsn@%d" % column)
     return a, b
 
 
@@ -554,37 +624,57 @@ def device_pair(band, x, size, left, right, kind, gap=1.0):
     band.add(found)
 
 
+def resistor_pair(band, x, size, left, right):
+    """A resistor of each side either side of the column's centre; left and right are (bottom, top)."""
+    width, length = size
+    gap = row_gap("degeneration")
+    start = centred(x, 2 * width + gap)
+    for offset, (bottom, top) in ((0.0, left), (width + gap, right)):
+        found, _ = resistor(band.canvas, start + offset, 0.2, width, length, bottom, top)
+        band.add(found)
+
+
 # OTA slice
 
-def ota_slice(bands, x, group, mirrored):
-    """One unit slice of a trim group in the six OTA bands; mirrored swaps its sides."""
-    tails, crosses, pairs, ncascodes, pcascodes, loads = bands
-    a, b = side_nets(group)
+def ota_slice(bands, x, group, column, mirrored):
+    """One unit slice of a trim group in its own column; mirrored swaps its sides.
+
+    Every net of the slice other than its gates, outputs, bias lines and supplies
+    stays inside the column.
+    """
+    a, b = side_nets(group, column)
     left, right = (b, a) if mirrored else (a, b)
+    centre = "mid@%d" % column
 
     # centre-fed tail
     size = SLICE["tail"]
-    found, _ = fingers(tails.canvas, centred(x, extent(size)), size,
-                       ("vss", "down"), ("mid" + group, "up"), "tn" + group, KIND["tail"])
-    tails.add(found)
+    found, _ = fingers(bands["tails"].canvas, centred(x, extent(size)), size,
+                       ("vss", "down"), (centre, "up"), "tn" + group, KIND["tail"])
+    bands["tails"].add(found)
 
-    # gate caps, each on its own side's source and gated by the other input
-    device_pair(crosses, x, SLICE["cross"],
-                ((left["source"], "down"), (left["source"], "down"), right["gate"]),
-                ((right["source"], "down"), (right["source"], "down"), left["gate"]), KIND["cross"])
+    # degeneration halves from the tail's node to each source
+    resistor_pair(bands["degenerations"], x, slice_resistor(SLICE["degeneration"]),
+                  (centre, left["source"]), (centre, right["source"]))
+
+    # Gate caps, each on its own side's source and gated by the other input. The
+    # outer column leaves both ways and carries the source from the resistor
+    # below to the pair above.
+    device_pair(bands["crosses"], x, SLICE["cross"],
+                ((left["source"], "both"), (left["source"], "down"), right["gate"]),
+                ((right["source"], "both"), (right["source"], "down"), left["gate"]), KIND["cross"])
 
     # input pair
-    device_pair(pairs, x, SLICE["pair"],
+    device_pair(bands["pairs"], x, SLICE["pair"],
                 ((left["source"], "down"), (left["drain"], "up"), left["gate"]),
                 ((right["source"], "down"), (right["drain"], "up"), right["gate"]), KIND["pair"])
 
     # NMOS cascodes
-    device_pair(ncascodes, x, SLICE["ncascode"],
+    device_pair(bands["ncascodes"], x, SLICE["ncascode"],
                 ((left["drain"], "down"), (left["out"], "down"), "vcn"),
                 ((right["drain"], "down"), (right["out"], "down"), "vcn"), KIND["ncascode"])
 
     # PMOS cascodes
-    device_pair(pcascodes, x, SLICE["pcascode"],
+    device_pair(bands["pcascodes"], x, SLICE["pcascode"],
                 ((left["upper"], "up"), (left["out"], "down"), "vcp"),
                 ((right["upper"], "up"), (right["out"], "down"), "vcp"), KIND["pcascode"])
 
@@ -592,25 +682,26 @@ def ota_slice(bands, x, group, mirrored):
     width, length, count = SLICE["load"]
     share = LOADSHARE if group == BASE else 1.0
     size = (snap(width * share), length, count)
-    device_pair(loads, x, size,
+    device_pair(bands["loads"], x, size,
                 ((left["upper"], "down"), (left["load_source"], "up"), "lp" + group),
                 ((right["upper"], "down"), (right["load_source"], "up"), "lp" + group), KIND["load"])
+    resistor_pair(bands["load_degenerations"], x, slice_resistor(SLICE["load_degeneration"], share),
+                  (left["load_source"], "vdd"), (right["load_source"], "vdd"))
 
 
 def share_slice(bands, x, mirrored, gate):
     """One column of the common-mode share, its loads gated by gate."""
-    _, _, _, _, pcascodes, loads = bands
     width = snap(SHARE["width"] * SHARE["slices"] / SHARE["columns"])
     size = (width, SHARE["length"], 1)
     a, b = ("cps", "outn"), ("cns", "outp")
     left, right = (b, a) if mirrored else (a, b)
-    device_pair(pcascodes, x, size,
+    device_pair(bands["pcascodes"], x, size,
                 ((left[0], "up"), (left[1], "down"), "vcp"),
                 ((right[0], "up"), (right[1], "down"), "vcp"), "pfet_lvt")
     length = 2 * SHARE["length"] + 3 * COLUMN
-    found, _ = strip(loads.canvas, centred(x, length), 0, width, SHARE["length"],
+    found, _ = strip(bands["loads"].canvas, centred(x, length), 0, width, SHARE["length"],
                      [(left[0], "down"), ("vdd", "up"), (right[0], "down")], [gate] * 2, "pfet")
-    loads.add(found)
+    bands["loads"].add(found)
 
 
 def well_and_taps(band, well, right, top, left=0.0):
@@ -619,9 +710,28 @@ def well_and_taps(band, well, right, top, left=0.0):
         band.canvas.rect("nwell", left - 0.18, -1.08, right + 0.18, top + 0.18)
 
 
+# OTA bands from the bottom, and the tracks between each two from the bottom up.
+# Each input and output track has one supply track and its partner beside it, so
+# that both sides of the pair see the same neighbours. The slice-local lanes sit
+# nearest the band whose devices they reach.
+OTA_BANDS = ["tails", "degenerations", "crosses", "pairs", "ncascodes", "pcascodes", "loads",
+             "load_degenerations"]
+OTA_TRACKS = [
+    ["tn0", "tn8", "tn4", "tn2", "tn1", "vss", "mid"],
+    ["vss", "source"],
+    ["vss", "inp", "inn", "vdd", "source"],
+    ["vss", "inp", "inn", "vdd", "drain", "outp", "outn"],
+    ["vcn", "vss", "outn", "outp", "vdd"],
+    ["vcp", "cps", "cns", "vdd", "upper"],
+    ["lp0", "lp8", "lp4", "lp2", "lp1", "lc", "share", "vdd", "vss", "load_source"],
+]
+OTA_SHIELDS = ["vss", "vdd"]
+BAND_DEVICES = {"tails": "tail", "crosses": "cross", "pairs": "pair", "ncascodes": "ncascode",
+                "pcascodes": "pcascode", "loads": "load"}
+
+
 def ota(floor, share_gate="lc"):
-    names = ("tail", "cross", "pair", "ncascode", "pcascode", "load")
-    bands = [Band(name + "s") for name in names]
+    bands = OrderedDict((name, Band(name)) for name in OTA_BANDS)
     start = 2.0
     half_share = SHARE["columns"] // 2
     columns = ["share"] * half_share + ORDER + ["share"] * half_share
@@ -631,49 +741,23 @@ def ota(floor, share_gate="lc"):
         if group == "share":
             share_slice(bands, x, mirrored, share_gate)
         else:
-            ota_slice(bands, x, group, mirrored)
+            ota_slice(bands, x, group, index, mirrored)
     right = start + len(columns) * SLICE_PITCH
     share_width = SHARE["width"] * SHARE["slices"] / SHARE["columns"]
-    tops = [SLICE[name][0] / SLICE[name][2] for name in names]
-    tops[names.index("pcascode")] = max(tops[names.index("pcascode")], share_width)
-    tops[names.index("load")] = max(tops[names.index("load")], share_width)
-    # each input and output track has one supply track and its partner beside it,
-    # so that both sides of the pair see the same neighbours
-    orders = {"crosses": dict(above_order=["vss", "inp", "inn", "vdd"], shields=["vss", "vdd"]),
-              "pairs": dict(above_order=["vss", "inp", "inn", "vdd"], shields=["vss", "vdd"]),
-              "ncascodes": dict(below_order=["vss", "outp", "outn", "vdd"], shields=["vss", "vdd"]),
-              "pcascodes": dict(below_order=["vdd", "outp", "outn", "vss"], shields=["vss"])}
-    wells = ["n" if KIND[name].startswith("pfet") else "p" for name in names]
-    for band, well, top in zip(bands, wells, tops):
+    for name, band in bands.items():
+        device = BAND_DEVICES.get(name)
+        well = "n" if device and KIND[device].startswith("pfet") else "p"
+        top = 0.0
+        if device:
+            top = SLICE[device][0] / SLICE[device][2]
+            if device in ("pcascode", "load"):
+                top = max(top, share_width)
         well_and_taps(band, well, right, top)
-        floor.place(band, **orders.get(band.canvas.cell.name, {}))
+    floor.stack(list(bands.values()), OTA_TRACKS, shields=OTA_SHIELDS)
     return right
 
 
 # resistors, negr unit, cmfb and clamp, centred on the axis
-
-def mirrored_order(groups, pick):
-    """Each halved group's two resistors in common centroid, the single ones at the centre."""
-    outer = [group for group in groups if pick(group) == 2]
-    inner = [group for group in groups if pick(group) == 1]
-    left = [(group, side) for group in outer for side in ("p", "n")]
-    right = [(group, "n" if side == "p" else "p") for group, side in reversed(left)]
-    centre = [(group, "p") for group in inner] + [(group, "n") for group in reversed(inner)]
-    return left + centre + right
-
-
-def resistor_row(entry, slices_of, nets):
-    """Each group's two resistors as parts, halved ones split about the axis."""
-    parts = []
-    sizes = {group: group_resistor(entry, slices_of(group)) for group in GROUPS}
-    pick = {group: halves(sizes[group][0]) for group in GROUPS}
-    for group, side in mirrored_order(GROUPS, pick.get):
-        width, length = sizes[group]
-        drawn = snap(width / pick[group])
-        net_a, net_b = nets(group, side)
-        parts.append((drawn, resistor_part(drawn, length, net_a, net_b)))
-    return parts
-
 
 def resistor_part(width, length, net_a, net_b):
     return lambda canvas, x: resistor(canvas, x, 0.2, width, length, net_a, net_b)
@@ -706,17 +790,6 @@ def paired(count, drain_a, drain_b, source, gate_a, gate_b):
 def support_rows(notas):
     """Rows of (name, well, parts, centre part) for the parts beside the OTA."""
     rows = []
-
-    def slice_nets(group, side):
-        return ("sp" if side == "p" else "sn") + group, "mid" + group
-
-    def load_nets(group, side):
-        return ("lsp" if side == "p" else "lsn") + group, "vdd"
-
-    rows.append(("degeneration", "p", resistor_row(
-        SLICE["degeneration"], lambda group: GROUPS[group], slice_nets), None))
-    rows.append(("load_degeneration", "p", resistor_row(
-        SLICE["load_degeneration"], load_slices, load_nets), None))
 
     # cmfb sinks and error mirror, negr tail, clamp sinks
     mirror_columns, mirror_gates = paired(notas, ("esense", "up"), ("lc", "up"), ("vss", "down"),

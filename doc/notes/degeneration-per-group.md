@@ -17,3 +17,7 @@ With the centre-fed slice each group has two resistors, sp to mid and sn to mid,
 w 0.345 per slice and l 19. The cell still draws them once a group, the 16, 8 and 4
 slice groups' as two halves about the axis in common centroid, and the 1 and 2 slice
 groups' (0.35 and 0.69 um) whole, as mirror images.
+
+The slices are now written one instance each, so every slice has its own two
+resistors of 0.35 by 18.215 um, drawn in its own column (integ-layout.md). The
+group-wide rows above are gone.

@@ -22,42 +22,43 @@ column of the spine sits next to the lc column.
 ## Floorplan
 
 The OTA is one row of 35 columns across the bottom of the cell. Each of the 31 middle
-columns is a unit slice in six bands (centre-fed tail, LVT gate caps, LVT input pair,
-NMOS cascodes, LVT PMOS cascodes, degenerated loads), and the two columns at each end
-carry a quarter of the common-mode share. The slices of the five groups follow a mirrored order about
-the cell's axis, so the 16, 8 and 4 slice groups are in common centroid, the two
-slices of the 2 group sit either side of the axis and the 1 group sits on it. Mirrored
-slices swap their p and n sides.
+columns is a unit slice in eight bands (centre-fed tail, degeneration, LVT gate caps,
+LVT input pair, NMOS cascodes, LVT PMOS cascodes, loads, load degeneration), and the
+two columns at each end carry a quarter of the common-mode share. The slices of the
+five groups follow a mirrored order about the cell's axis, so the 16, 8 and 4 slice
+groups are in common centroid, the two slices of the 2 group sit either side of the
+axis and the 1 group sits on it. Mirrored slices swap their p and n sides.
+
+Every net of a slice other than its gates, outputs, bias lines and supplies (sp, sn,
+mid, dp, dn, cp, cn, lsp, lsn) belongs to that slice alone, as ip/ota.sp writes one
+instance a slice, and it is wired inside the slice's column. Two neighbouring bands
+share the channel between them, so that such a net reaches both bands' devices on one
+track. The same net of every slice uses the same lane of the channel, each piece
+spanning its own column. The gate caps' outer columns leave both ways and carry each
+source from its resistor below to its pair above. The script stops with an error where
+two nets' stubs or lane pieces would come closer than the metal spacing.
 
 Every slice size sits in the SLICE table at the top of the script, with the device
 kinds in KIND, and each slice is drawn from it the same way. A device is written as
 (width, length, fingers), so a new size or finger count is one edit there. Every MOS
-of a slice is one finger, as the schematic's nf counts it. Two parts still differ in
-finger width. The base group's loads are 16 fingers of 2.06 um where the schematic
-counts 11 of 3 um, and the common-mode share is four fingers of 3.75 um a side against
-five of 3 um. The gate caps are drawn 0.625 um wide, the nearest grid width to 0.624.
-The gate caps (xcrossp,
-xcrossn) sit in their own band under the pair, each on its own side's source and
-gated by the other input, with the input tracks between supply tracks as above the
-pair. The NMOS cascode at L 0.15 is shorter than its gate contact, so its gate ends
-in a poly head, which fits only because the device is a single finger.
+of a slice is one finger. The base group's loads are 2.06 um wide (the schematic's
+2.0625), and the common-mode share is four fingers of 3.75 um a side against five of
+3 um. The gate caps are drawn 0.625 um wide, the nearest grid width to 0.624. The NMOS
+cascode at L 0.15 is shorter than its gate contact, so its gate ends in a poly head,
+which fits only because the device is a single finger.
 
-The parts that ota_group.sp writes once a group are drawn once a group, above the
-OTA and centred on its axis:
+Each slice's two degeneration halves (0.35 by 18.215 um) and two load degeneration
+resistors (0.35 by 10.18 um in the base group, 0.35 by 7 um in the trim groups) stand
+in its column, 0.9 um apart so that their rpm markers merge. The rest of the
+integrator is drawn once, above the OTA and centred on its axis:
 
 | Row | Content |
 |---|---|
-| degeneration | sp-mid and sn-mid res_high_po of each group, l 19 |
-| load_degeneration | vdd-lsp and vdd-lsn res_high_po of each group, l 7 |
 | support_n | cmfb sinks and error mirror, negr tail (L 20 and L 16), clamp sinks (L 8) |
 | support_lvt | cmfb followers, negr cross pair |
 | support_p | cmfb error tail behind its bias diode, share master |
 | support_plvt | cmfb error pair, master cascode, clamp pair as 8 interdigitated fingers |
 | long_resistors | clamp level shifts (l 100) and cmfb sense (l 50) |
-
-A resistor whose group width halves into two legal strips (0.35 um or more) is drawn
-as two halves, and the halved groups' sp and sn resistors are placed in common
-centroid about the axis. The 1 and 2 slice groups' resistors are mirror images only.
 
 The C2 array is on the right, with the cmfb sense bypass capacitors in a row above it.
 
@@ -92,60 +93,131 @@ across a trim unit.
 
 `signoff run signoff/integ.toml` checks all three cells (Magic and KLayout DRC, netgen
 LVS, extraction), the integ_cell row on integ and the layout fault. It ends in
-SIGNOFF PASS, and the fault fails LVS on xcfloatp1 (559.15 against 468.32 um2 of MIM).
+SIGNOFF PASS, and the planted fault is caught by LVS.
 
 | Item | integ | integ_n1 | integ_n4 |
 |---|---|---|---|
-| Size | 217.8 by 314.5 um | 224.2 by 314.5 um | 219.1 by 314.5 um |
+| Size | 217.8 by 263.5 um | 224.2 by 263.5 um | 219.1 by 263.5 um |
 | Magic and KLayout DRC | clean | clean | clean |
 | LVS | matched, 23 ports | matched | matched |
-| Wiring capacitance | 3,588 fF | 3,669 fF | 3,604 fF |
+| Wiring capacitance | 2,293 fF | 2,379 fF | 2,307 fF |
 
-The integ_cell bench, from `signoff sim signoff/integ.toml integ_cell --corner C`
-and the same with `--schematic`:
+The integ_cell bench, from `signoff sim signoff/integ.toml integ_cell --corner C`:
 
-| Corner | g_us, extracted | g_us, schematic | Output level, extracted | Output level, schematic |
-|---|---|---|---|---|
-| tt | 325.9 | 325.5 | 1.000 V | 0.994 V |
-| ss_hot | 279.8 | 279.5 | 1.015 V | 1.002 V |
-| ss_cold | 297.8 | 297.7 | 0.920 V | 0.936 V |
-| ff_cold | 386.2 | 385.7 | 0.996 V | 0.991 V |
-
-The extracted cell now sits where the schematic does, within 0.2% in transconductance
-and 16 mV in level (finger-width-models.md).
+| Corner | g_us, extracted | Output level, extracted |
+|---|---|---|
+| tt | 323.8 | 0.957 V |
+| ss_hot | 278.4 | 0.971 V |
+| ss_cold | 296.0 | 0.901 V |
+| ff_cold | 382.8 | 0.948 V |
 
 ## Port capacitance
 
-Wiring capacitance per port from `signoff extract signoff/integ.toml`, summed over the
-C elements of build/extracted/CELL.spice, in fF. The devices themselves, MIM units and
-gate caps among them, are not counted. For integ:
+Wiring capacitance per port, summed over the C elements of the extracted integ
+netlist, in fF. The devices themselves, MIM units and gate caps among them, are not
+counted.
 
 | Port | Total | To vss and vdd | Port | Total | To vss and vdd |
 |---|---|---|---|---|---|
-| outp | 353.5 | 143.6 | outn | 359.3 | 153.8 |
-| inp | 115.0 | 53.9 | inn | 113.4 | 48.4 |
-| tn0 | 55.8 | 25.0 | lp0 | 76.9 | 34.6 |
-| tn1 | 6.4 | 1.7 | lp1 | 9.8 | 1.8 |
-| tn2 | 24.6 | 3.6 | lp2 | 29.2 | 3.7 |
-| tn4 | 38.7 | 6.5 | lp4 | 45.0 | 6.2 |
-| tn8 | 51.4 | 11.3 | lp8 | 59.3 | 9.9 |
-| vcp | 119.2 | 35.0 | vcn | 31.6 | 26.4 |
-| lc | 60.0 | 39.0 | vng | 19.6 | 11.1 |
-| tcm | 10.4 | 6.4 | vnf | 21.0 | 8.2 |
-| vref | 5.6 | 5.0 | | | |
+| outp | 346.1 | 137.0 | outn | 334.0 | 135.2 |
+| inp | 115.6 | 51.4 | inn | 130.2 | 64.7 |
+| tn0 | 55.1 | 25.4 | lp0 | 57.0 | 18.5 |
+| tn1 | 3.0 | 1.7 | lp1 | 3.9 | 1.0 |
+| tn2 | 20.2 | 7.4 | lp2 | 22.6 | 3.1 |
+| tn4 | 35.9 | 7.8 | lp4 | 38.3 | 5.0 |
+| tn8 | 50.1 | 12.0 | lp8 | 52.1 | 8.2 |
+| vcp | 109.4 | 30.2 | vcn | 41.0 | 35.0 |
+| lc | 59.3 | 36.2 | vng | 16.3 | 12.7 |
+| tcm | 10.1 | 5.3 | vnf | 20.1 | 12.2 |
+| vref | 3.3 | 2.4 | | | |
 
-The outputs and inputs of the variants:
+The capacitance between the outputs (142.5 fF) adds to C2. The outputs now differ by
+12.1 fF (3.6%) and the inputs by 14.6 fF (12%), most of it to the supplies, against
+5.8 and 1.6 fF with the group-wide nets. The variants' inputs and outputs are within
+5 fF of integ's.
 
-| Cell | outp | outn | inp | inn | Between outp and outn |
+## Phase lead from group-wide source nets
+
+### Failure
+
+With the drawn cells put back into the filter (integ_n1 on node 1, integ on nodes 2,
+3 and 5, integ_n4 on node 4), every integrator led the schematic at 10 MHz by 4 to
+15 mrad, against a phase budget of about 0.5 mrad.
+
+### Cause
+
+The schematic merged each trim group's slices into one device a kind, so each group
+had one source net a side, one centre node and one net each for the pair drains,
+cascode sources and load sources, and the cell routed those nets along the whole row
+and through the spine. The extraction held tens of fF between them, up to 50.5 fF from
+the base group's sn to its sp, 835 fF on the ten source nets in all. Capacitance on a
+degenerated pair's sources puts a zero at about 2/(R C) in its transconductance, a
+lead of about 1.2 mrad a fF on one slice at 10 MHz. The gate caps (xcrossp, xcrossn)
+were sized with no wiring on the sources.
+
+### Fix
+
+ip/ota.sp writes every slice as its own ota_slice instance, and the bias replica in
+ota_group.sp is eight such instances, so the slice-internal nets exist once a slice.
+The cell draws each slice's resistors, tail and devices in its own column with those
+nets wired only there (Floorplan). The ten largest couplings between slice-internal
+nets, from the extracted integ netlist:
+
+| Before | fF | After | fF |
+|---|---|---|---|
+| xbase sn to xbase sp | 50.5 | lsn to lsp, each slice | 0.61 |
+| xbase sn to xtrim8 sp | 46.6 | sn to sp, each slice | 0.36 |
+| xtrim8 sn to xtrim8 sp | 45.0 | dn to dp, each slice | 0.26 |
+| xbase dn to xbase dp | 41.1 | cp to lsp, each slice | 0.15 |
+| xtrim4 sp to xtrim8 sn | 39.2 | cn to lsn, each slice | 0.15 |
+| xtrim4 sn to xtrim4 sp | 38.8 | dp to sn, each slice | 0.13 |
+| xbase cn to xtrim8 cp | 37.7 | dn to sp, each slice | 0.13 |
+| xbase cn to xbase cp | 37.6 | cn to cp, each slice | 0.06 |
+| xtrim8 dn to xtrim8 dp | 36.2 | | |
+| xbase dp to xtrim8 dn | 35.2 | | |
+
+The 62 source nets now carry 162 fF of wiring in all (at most 2.85 fF each), of which
+82 fF goes to vss, 20 fF between the two sources of a slice and 26 fF to the inputs.
+
+A slice written alone has 0.35 um degeneration strips, where res_high_po's narrow-width
+term reads 20.14 kOhm against the 19.08 kOhm share of the merged 5.52 um group at tt.
+The slices and the replica therefore pass rlength 0.945, which shortens the strip to
+18.215 um and keeps the tail current and G at tt. The slice bench (code 7, vincm
+1.0 V), before and after:
+
+| Corner | G, before | G, after | Native gain, before | Native gain, after | Excess phase, before | Excess phase, after | Node level, before | Node level, after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 323.8 uS | 324.2 uS | 477 | 476 | 0.06 mrad | 0.10 mrad | 0.980 V | 1.027 V |
+| ss_hot | 278.4 uS | 278.9 uS | 406 | 376 | -0.15 mrad | 0.71 mrad | 0.975 V | 1.038 V |
+| ss_cold | 295.5 uS | 296.3 uS | 480 | 477 | -0.44 mrad | 0.46 mrad | 0.970 V | 1.020 V |
+| ff_cold | 383.0 uS | 383.2 uS | 479 | 470 | 0.19 mrad | -0.18 mrad | 0.983 V | 1.014 V |
+
+The node level rises by 31 to 63 mV because the base group's loads are now 16 fingers
+of 2.06 um, as drawn, where they were 11 of 3 um, and the lower native gain at ss_hot
+follows the level. The excess phase moves with the res corner (up at ss, down at ff),
+since a narrow strip follows the poly width more than a wide one. The tail current is
+10.66 uA at ss_hot against 11.38, which lifts the least stack margin there from 32.9
+to 55.8 mV.
+
+Put back into the filter (scratch configuration, tausc bench at tt, code 7), the
+integrators' phases at 10 MHz in mrad, nodes 1 to 5:
+
+| Cells | Node 1 | Node 2 | Node 3 | Node 4 | Node 5 |
 |---|---|---|---|---|---|
-| integ | 353.5 | 359.3 | 115.0 | 113.4 | 145.7 |
-| integ_n1 | 356.0 | 361.3 | 115.0 | 113.4 | 146.9 |
-| integ_n4 | 354.1 | 359.6 | 115.0 | 113.4 | 145.9 |
+| schematic, group-wide nets | 0.2 | -4.3 | -1.6 | -1.7 | -0.7 |
+| drawn, group-wide nets | -3.91 | -18.98 | -13.40 | -11.72 | -9.79 |
+| schematic, one instance a slice | -0.80 | -4.27 | -1.70 | -1.54 | -0.65 |
+| drawn, local nets | -4.76 | -9.26 | -5.06 | -4.17 | -2.59 |
 
-The capacitance between the outputs adds to C2. The outputs differ by 5.8 fF (1.6%)
-and the inputs by 1.6 fF (1.4%). The outputs carry 21 fF more than on the second cut,
-since the PMOS cascodes' one 8 um finger a slice puts a longer output column in each
-slice, and the inputs 12 fF less, since the MIM cross caps and their tracks are gone.
+The drawn cells still lead their schematic by 2.0 to 5.0 mrad, against 4.1 to 14.7
+before. The source wiring accounts for most of it. The slice bench with the extracted
+per-slice source wiring added to the schematic (1.32 fF to vss on each source, 0.33 fF
+between sp and sn, 0.24 fF to the other input and 0.18 fF to its own) reads -1.78 mrad
+at tt against 0.10, and -1.39 against 0.71 at ss_hot. The next step is to shorten
+each source's path (its stubs cross two channels and the gate cap band) and keep
+supply tracks out of the channels beside the source lanes, or else to take the
+remaining fixed capacitance out of the gate caps' size. The larger shift on node 1,
+and the input and output imbalance above, are still open.
 
 ## Rules the drawings broke
 
