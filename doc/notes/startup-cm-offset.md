@@ -24,3 +24,5 @@ The levels are the mean of the last microsecond of `signoff sim signoff/panflf.t
 ## Still open
 
 With the loads matched, the one-OTA nodes sit 60 to 90 mV below the busy ones, and ss_cold misses on nodes 2 and 5. Two terms that no global load line can cancel are left. The clamp's level shifts sink about 2.3 uA from each output of every node (ff_cold), which is 1.6% of one OTA's load current but only 0.3% of node 1's. The tails, a few tens of mV above vdsat, also follow their input common mode (about 1.5% for 50 mV at ss_cold), so each node's offset moves the next one the other way, which is the alternating pattern on nodes 2 to 5. A uniform shift of the fixed loads cannot fit ss_cold (a 93 mV spread) inside the band without pushing node 1 over it at tt. We expect to fix this with a per-node compensation of the clamp current and more tail headroom (slice-headroom.md).
+
+The loop's own offset, its gain and the clamp current are dealt with in cmfb-systematic-offset.md.
