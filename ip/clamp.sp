@@ -10,7 +10,7 @@ xsinkn hn vnf vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 
 * Shift return: a third sink on vnf into a PMOS diode, copied into each output,
 * gives back the I_f that the shifts take. Left to the common-mode loop, that
-* current set the one-OTA nodes 10 mV low at tt and 25 mV low at ss_cold.
+* current set the one-OTA nodes about 10 mV low at tt and 25 mV at ss_cold.
 xretsink rd vnf vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xretdiode rd rd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xretp outp rd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
