@@ -791,10 +791,15 @@ def support_rows(notas):
     """Rows of (name, well, parts, centre part) for the parts beside the OTA."""
     rows = []
 
-    # cmfb sinks and error mirror, negr tail, clamp sinks
+    # cmfb sinks, error mirror and reference diode, negr tail, clamp sinks and shift return sink
+    #
+    # A drain column inside a strip serves the fingers on both its sides, so three
+    # devices of one finger cannot share a diffusion. The reference diode therefore
+    # has its own strip at the mirror's diode end, and so has the return sink.
     mirror_columns, mirror_gates = paired(notas, ("esense", "up"), ("lc", "up"), ("vss", "down"),
                                           "esense", "esense")
     rows.append(("support_n", "p", [
+        fet_part(2, 1, alternating(notas, ("vss", "down"), ("eref", "up")), ["eref"] * notas, "nfet"),
         fet_part(2, 1, mirror_columns, mirror_gates, "nfet"),
         fet_part(4, 2, [("fr", "up"), ("vss", "down")], ["tcm"], "nfet"),
         fet_part(4, 2, [("fp", "up"), ("vss", "down"), ("pbias", "up"), ("vss", "down"), ("fn", "up")],
@@ -802,7 +807,8 @@ def support_rows(notas):
         fet_part(0.6, 20, [("src", "up"), ("nmid", "down")], ["vng"], "nfet"),
         fet_part(0.6, 16, [("nmid", "down"), ("vss", "up")], ["vng"], "nfet"),
         fet_part(1, 8, [("hp", "up"), ("vss", "down"), ("hn", "up")], ["vnf"] * 2, "nfet"),
-    ], 2))
+        fet_part(1, 8, [("vss", "down"), ("rd", "up")], ["vnf"], "nfet"),
+    ], 3))
 
     # reference follower, node followers either side of the negr cross pair
     rows.append(("support_lvt", "p", [
@@ -812,20 +818,22 @@ def support_rows(notas):
         fet_part(2, 0.5, [("vdd", "up"), ("fn", "down")], ["outn"], "nfet_lvt"),
     ], 2))
 
-    # error tail behind its bias diode, share master
+    # error tail behind its bias diode, share master, shift return diode beside its two copies
     tail_columns = [("pbias", "down")] + alternating(notas, ("vdd", "up"), ("esrc", "down"))
     rows.append(("support_p", "n", [
         fet_part(4, 1, tail_columns, ["pbias"] * (notas + 1), "pfet"),
         fet_part(3, 0.5, alternating(notas, ("mcas", "down"), ("vdd", "up")), ["lc"] * notas, "pfet"),
+        fet_part(4, 2, [("rd", "down"), ("vdd", "up")], ["rd"], "pfet"),
+        fet_part(4, 2, [("outp", "down"), ("vdd", "up"), ("outn", "down")], ["rd"] * 2, "pfet"),
     ], 0))
 
     # error pair, master cascode, clamp pair
-    pair_columns, pair_gates = paired(notas, ("esense", "up"), ("vss", "up"), ("esrc", "down"),
+    pair_columns, pair_gates = paired(2 * notas, ("esense", "up"), ("eref", "up"), ("esrc", "down"),
                                       "sense", "fr")
     clamp_count = CLAMP["fingers"]
     clamp_gates = ["hn" if index % 4 in (0, 3) else "hp" for index in range(clamp_count)]
     rows.append(("support_plvt", "n", [
-        fet_part(2, 1, pair_columns, pair_gates, "pfet_lvt"),
+        fet_part(4, 0.5, pair_columns, pair_gates, "pfet_lvt"),
         fet_part(3, 0.5, alternating(notas, ("mcas", "down"), ("lc", "up")), ["vcp"] * notas, "pfet_lvt"),
         fet_part(snap(CLAMP["width"] / (clamp_count // 2)), CLAMP["length"],
                  alternating(clamp_count, ("outp", "up"), ("outn", "down")), clamp_gates, "pfet_lvt"),

@@ -3,8 +3,8 @@
 `make layout` runs layout/integ.py, which draws the integ cell of ip/integ.sp and its
 two variants with gdstk into build/ and renders build/integ.gds into
 doc/integ_layout.png. The variants differ only in the cmfb, whose error pair, error
-tail, error mirror and share master scale with notas. A drawn cell takes no
-parameter, so ip/integ.sp wraps integ in one subcircuit for each drawn value:
+tail, error mirror, reference diode and share master scale with notas. A drawn cell
+takes no parameter, so ip/integ.sp wraps integ in one subcircuit for each drawn value:
 
 | Cell | notas | Nodes |
 |---|---|---|
@@ -12,7 +12,8 @@ parameter, so ip/integ.sp wraps integ in one subcircuit for each drawn value:
 | integ_n1 | 6 | 1 |
 | integ_n4 | 2 | 4 |
 
-The notas-scaled devices are drawn as notas fingers of their one-OTA width.
+The notas-scaled devices are drawn with one finger a unit, as ip/cmfb.sp writes them,
+and the error pair with two fingers of 4 um a unit.
 
 In integ_n4 the OTA's common-mode share has its own port (share), so that the test
 network can hold it off in test mode while the cmfb's line lc drives the test OTA's
@@ -54,11 +55,18 @@ integrator is drawn once, above the OTA and centred on its axis:
 
 | Row | Content |
 |---|---|
-| support_n | cmfb sinks and error mirror, negr tail (L 20 and L 16), clamp sinks (L 8) |
+| support_n | cmfb reference diode, error mirror and sinks, negr tail (L 20 and L 16), clamp sinks and shift return sink (L 8) |
 | support_lvt | cmfb followers, negr cross pair |
-| support_p | cmfb error tail behind its bias diode, share master |
+| support_p | cmfb error tail behind its bias diode, share master, clamp shift return diode and its two copies (L 2) |
 | support_plvt | cmfb error pair, master cascode, clamp pair as 8 interdigitated fingers |
 | long_resistors | clamp level shifts (l 100) and cmfb sense (l 50) |
+
+The error pair is interdigitated ABBA on its shared source, with the reference drain
+on eref, and the error mirror is interdigitated the same way. A drain column inside a
+strip serves the fingers on both its sides, so three devices of one finger cannot
+share a diffusion. The reference diode therefore has its own strip at the mirror's
+diode end, and the shift return sink its own beside the two level-shift sinks. The
+two return copies share one source column, with the return diode beside them.
 
 The C2 array is on the right, with the cmfb sense bypass capacitors in a row above it.
 
@@ -97,19 +105,23 @@ SIGNOFF PASS, and the planted fault is caught by LVS.
 
 | Item | integ | integ_n1 | integ_n4 |
 |---|---|---|---|
-| Size | 217.8 by 263.5 um | 224.2 by 263.5 um | 219.1 by 263.5 um |
+| Size | 224.4 by 266.5 um | 234.0 by 266.5 um | 226.3 by 266.5 um |
 | Magic and KLayout DRC | clean | clean | clean |
 | LVS | matched, 23 ports | matched | matched |
-| Wiring capacitance | 2,293 fF | 2,379 fF | 2,307 fF |
+| Wiring capacitance | 2,354 fF | 2,472 fF | 2,374 fF |
 
 The integ_cell bench, from `signoff sim signoff/integ.toml integ_cell --corner C`:
 
 | Corner | g_us, extracted | Output level, extracted |
 |---|---|---|
-| tt | 323.8 | 0.957 V |
-| ss_hot | 278.4 | 0.971 V |
-| ss_cold | 296.0 | 0.901 V |
-| ff_cold | 382.8 | 0.948 V |
+| tt | 323.8 | 0.997 V |
+| ss_hot | 278.5 | 1.002 V |
+| ss_cold | 296.0 | 0.985 V |
+| ff_cold | 382.7 | 0.993 V |
+
+The output level sits within 16 mV of the bench's 1.0 V vref at every corner, where it
+was 29 to 99 mV low before the error pair's reference diode and the shift return
+(cmfb-systematic-offset.md).
 
 ## Port capacitance
 
@@ -119,22 +131,23 @@ counted.
 
 | Port | Total | To vss and vdd | Port | Total | To vss and vdd |
 |---|---|---|---|---|---|
-| outp | 346.1 | 137.0 | outn | 334.0 | 135.2 |
-| inp | 115.6 | 51.4 | inn | 130.2 | 64.7 |
-| tn0 | 55.1 | 25.4 | lp0 | 57.0 | 18.5 |
-| tn1 | 3.0 | 1.7 | lp1 | 3.9 | 1.0 |
-| tn2 | 20.2 | 7.4 | lp2 | 22.6 | 3.1 |
+| outp | 352.5 | 140.6 | outn | 340.5 | 139.2 |
+| inp | 115.6 | 51.6 | inn | 130.3 | 64.7 |
+| tn0 | 55.2 | 25.3 | lp0 | 57.0 | 18.5 |
+| tn1 | 3.2 | 1.8 | lp1 | 3.7 | 1.0 |
+| tn2 | 20.2 | 7.4 | lp2 | 22.5 | 3.1 |
 | tn4 | 35.9 | 7.8 | lp4 | 38.3 | 5.0 |
-| tn8 | 50.1 | 12.0 | lp8 | 52.1 | 8.2 |
-| vcp | 109.4 | 30.2 | vcn | 41.0 | 35.0 |
-| lc | 59.3 | 36.2 | vng | 16.3 | 12.7 |
-| tcm | 10.1 | 5.3 | vnf | 20.1 | 12.2 |
-| vref | 3.3 | 2.4 | | | |
+| tn8 | 50.1 | 12.0 | lp8 | 52.1 | 8.1 |
+| vcp | 109.5 | 29.8 | vcn | 41.0 | 35.0 |
+| lc | 60.4 | 35.7 | vng | 16.4 | 12.7 |
+| tcm | 10.6 | 5.5 | vnf | 24.7 | 16.0 |
+| vref | 3.5 | 2.5 | | | |
 
-The capacitance between the outputs (142.5 fF) adds to C2. The outputs now differ by
-12.1 fF (3.6%) and the inputs by 14.6 fF (12%), most of it to the supplies, against
-5.8 and 1.6 fF with the group-wide nets. The variants' inputs and outputs are within
-5 fF of integ's.
+The capacitance between the outputs (144.4 fF) adds to C2. The outputs now differ by
+12.0 fF (3.5%) and the inputs by 14.7 fF (12%), most of it to the supplies, against
+5.8 and 1.6 fF with the group-wide nets. The variants' inputs are within 0.1 fF of
+integ's, and their outputs within 1 fF (integ_n4) and 8 fF (integ_n1, whose wider
+cmfb rows lengthen the output tracks).
 
 ## Phase lead from group-wide source nets
 
