@@ -275,35 +275,6 @@ def mim_row(canvas, x0, slot, gap, units, top=None):
     return terminals, right
 
 
-def clamp_pair(canvas, x0, fingers, width, length, outp, outn, vdd):
-    """Two LVT diodes, each in its own p-well (body on its source) over one deep n-well."""
-    divider = 2.0
-    terminals = []
-    holes = []
-    x = x0 + 1.6
-    for gate, other in ((outp, outn), (outn, outp)):
-        columns = [(other if index % 2 == 0 else gate, "down" if index % 2 == 0 else "up")
-                   for index in range(fingers + 1)]
-        found, right = strip(canvas, x + 2.0, 0, width, length, columns, [gate] * fingers, "nfet_lvt")
-        terminals += found
-        terminals.append(tap_row(canvas, x, right, -0.9, other, "p"))
-        holes.append((x - 0.5, -1.4, right + 0.5, width + 0.5))
-        x = right + 0.5 + divider + 0.5
-    left = holes[0][0]
-    right = holes[-1][2]
-    low, high = -1.4, width + 0.5
-    canvas.rect("dnwell", left - 1.03, low - 1.03 - 0.8, right + 1.03, high + 1.03)
-    # the ring: the deep n-well's edge, the divider and a strip below for the n-tap
-    outer = (left - 1.43, low - 1.43 - 0.8 - 0.6, right + 1.43, high + 1.43)
-    canvas.rect("nwell", outer[0], outer[1], left, outer[3])
-    canvas.rect("nwell", right, outer[1], outer[2], outer[3])
-    canvas.rect("nwell", outer[0], high, outer[2], outer[3])
-    canvas.rect("nwell", outer[0], outer[1], outer[2], low)
-    canvas.rect("nwell", holes[0][2], low, holes[1][0], high)
-    terminals.append(tap_row(canvas, outer[0] + 0.6, outer[2] - 0.6, low - 1.43 - 0.2, vdd, "n"))
-    return terminals, outer[2]
-
-
 # channels, spine and bands
 #
 # Every terminal leaves its band as a vertical stub (met1, or met3 in the MIM
