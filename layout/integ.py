@@ -712,7 +712,10 @@ def ota(floor, share_gate="lc"):
         if group == "share":
             share_slice(bands, x, mirrored, share_gate)
         else:
-            ota_slice(bands, x, group, index, mirrored)
+            # Neighbouring slices alternate, so that the sources that face each
+            # other across a column edge are of one side. An sp beside an sn
+            # is a differential load on the sources and a phase lead.
+            ota_slice(bands, x, group, index, mirrored != (index % 2 == 0))
     right = start + len(columns) * SLICE_PITCH
     share_width = SHARE["width"] * SHARE["slices"] / SHARE["columns"]
     for name, band in bands.items():
@@ -762,7 +765,7 @@ def support_rows(notas):
     """Rows of (name, well, parts, centre part) for the parts beside the OTA."""
     rows = []
 
-    # cmfb sinks, error mirror and reference diode, negr tail, clamp sinks and shift return sink
+    # cmfb sinks, error mirror and reference diode, negr tail, shift return sink
     #
     # A drain column inside a strip serves the fingers on both its sides, so three
     # devices of one finger cannot share a diffusion. The reference diode therefore
@@ -777,7 +780,6 @@ def support_rows(notas):
                  ["tcm"] * 4, "nfet"),
         fet_part(0.6, 20, [("src", "up"), ("nmid", "down")], ["vng"], "nfet"),
         fet_part(0.6, 16, [("nmid", "down"), ("vss", "up")], ["vng"], "nfet"),
-        fet_part(1, 8, [("hp", "up"), ("vss", "down"), ("hn", "up")], ["vnf"] * 2, "nfet"),
         fet_part(1, 8, [("vss", "down"), ("rd", "up")], ["vnf"], "nfet"),
     ], 3))
 
@@ -810,6 +812,15 @@ def support_rows(notas):
                  alternating(clamp_count, ("outp", "up"), ("outn", "down")), clamp_gates, "pfet_lvt"),
     ], 0))
 
+    # Clamp sinks, in a row of their own just under the level shifts, drains
+    # inwards. Each clamp gate hangs on 100 um of res_high_po, so every fF on hp
+    # or hn is an RC near 10 MHz that takes real conductance from the node. Here
+    # the gates, sinks and shift ends meet within a few um of each other.
+    rows.append(("clamp_sinks", "p", [
+        fet_part(1, 8, [("vss", "down"), ("hn", "up")], ["vnf"], "nfet"),
+        fet_part(1, 8, [("hp", "up"), ("vss", "down")], ["vnf"], "nfet"),
+    ], None))
+
     # clamp level shifts and cmfb sense
     rows.append(("long_resistors", "p", [
         (0.35, resistor_part(0.35, CLAMP["shift"], "hp", "outp")),
@@ -829,6 +840,15 @@ def row_gap(name):
     return 0.9 if "degeneration" in name or "resistors" in name else 1.5
 
 
+# Tracks above a support row, from the row outwards. The clamp gates' tracks
+# keep apart, since a coupling between hp and hn counts twice for the
+# differential signal, and the clamp's outp stubs stop short of its gate stubs.
+SUPPORT_TRACKS = {
+    "clamp_sinks": ["hp", "vnf", "hn"],
+    "support_plvt": ["outp", "sense", "fr", "esense", "eref", "vcp", "lc", "hn", "vss", "hp"],
+}
+
+
 def support(floor, axis, rows):
     for name, well, parts, centre in rows:
         gap = row_gap(name)
@@ -845,7 +865,7 @@ def support(floor, axis, rows):
         (_, _), (_, top) = band.canvas.bbox()
         right = left + starts[-1] + parts[-1][0]
         well_and_taps(band, well, snap(right + 0.5), top, snap(left - 2.0))
-        floor.place(band)
+        floor.place(band, above_order=SUPPORT_TRACKS.get(name, ()), shields=["vss"])
 
 
 # C2 array: a common-centroid core with a ring of dummies that are shorted and tied off
@@ -893,10 +913,11 @@ def draw(path, name="integ", notas=1):
     c2_array(array)
     bypass_caps(array)
 
-    # outputs' and inputs' columns between quiet ones, tcm and vref at the ends
+    # outputs' and inputs' columns between quiet ones, tcm and vref at the ends, and
+    # the clamp gates' columns apart, over the clamp
     finish(canvas, [base, middle, array], (PORTS + ["share"]) if split else PORTS, axis,
            first=["tcm", "inp", "vss", "outp", "outn", "vdd", "inn", "vref"],
-           before={"lc": "share"})
+           before={"lc": "share", "hp": "lp0", "hn": "lp8"})
     canvas.library.write_gds(path)
     (x0, y0), (x1, y1) = canvas.bbox()
     print("%s %.2f x %.2f um" % (name, x1 - x0, y1 - y0))

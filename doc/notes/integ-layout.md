@@ -28,7 +28,10 @@ LVT input pair, NMOS cascodes, LVT PMOS cascodes, loads, load degeneration), and
 two columns at each end carry a quarter of the common-mode share. The slices of the
 five groups follow a mirrored order about the cell's axis, so the 16, 8 and 4 slice
 groups are in common centroid, the two slices of the 2 group sit either side of the
-axis and the 1 group sits on it. Mirrored slices swap their p and n sides.
+axis and the 1 group sits on it. A mirrored slice swaps its p and n sides. Neighbouring
+slices alternate, so the sources that face each other across a column edge belong to
+one side, and each slice's image about the axis has the other orientation, which keeps
+every group's p and n devices on one centroid.
 
 Every net of a slice other than its gates, outputs, bias lines and supplies (sp, sn,
 mid, dp, dn, cp, cn, lsp, lsn) belongs to that slice alone, as ip/ota.sp writes one
@@ -55,11 +58,18 @@ integrator is drawn once, above the OTA and centred on its axis:
 
 | Row | Content |
 |---|---|
-| support_n | cmfb reference diode, error mirror and sinks, negr tail (L 20 and L 16), clamp sinks and shift return sink (L 8) |
+| support_n | cmfb reference diode, error mirror and sinks, negr tail (L 20 and L 16), clamp shift return sink (L 8) |
 | support_lvt | cmfb followers, negr cross pair |
 | support_p | cmfb error tail behind its bias diode, share master, clamp shift return diode and its two copies (L 2) |
 | support_plvt | cmfb error pair, master cascode, clamp pair as 8 interdigitated fingers |
+| clamp_sinks | clamp sinks (L 8), one strip each, drains towards the axis |
 | long_resistors | clamp level shifts (l 100) and cmfb sense (l 50) |
+
+The clamp gates hp and hn are the far ends of the 100 um level shifts, so their wiring
+is drawn as short as the rows allow (extracted-putback.md). Their sinks
+have a row of their own between the clamp pair and the level shifts, the spine's hp and
+hn columns span only those three rows, and in the channel above the clamp pair a vss
+track runs between the hp and hn tracks, with the outp track nearest the pair.
 
 The error pair is interdigitated ABBA on its shared source, with the reference drain
 on eref, and the error mirror is interdigitated the same way. A drain column inside a
@@ -105,10 +115,10 @@ SIGNOFF PASS, and the planted fault is caught by LVS.
 
 | Item | integ | integ_n1 | integ_n4 |
 |---|---|---|---|
-| Size | 224.4 by 266.5 um | 234.0 by 266.5 um | 226.3 by 266.5 um |
+| Size | 215.2 by 272.3 um | 224.8 by 272.3 um | 217.1 by 272.3 um |
 | Magic and KLayout DRC | clean | clean | clean |
 | LVS | matched, 23 ports | matched | matched |
-| Wiring capacitance | 2,354 fF | 2,472 fF | 2,374 fF |
+| Wiring capacitance | 2,313 fF | 2,436 fF | 2,334 fF |
 
 The integ_cell bench, from `signoff sim signoff/integ.toml integ_cell --corner C`:
 
@@ -116,8 +126,8 @@ The integ_cell bench, from `signoff sim signoff/integ.toml integ_cell --corner C
 |---|---|---|
 | tt | 323.8 | 0.997 V |
 | ss_hot | 278.5 | 1.002 V |
-| ss_cold | 296.0 | 0.985 V |
-| ff_cold | 382.7 | 0.993 V |
+| ss_cold | 296.1 | 0.985 V |
+| ff_cold | 382.7 | 0.994 V |
 
 The output level sits within 16 mV of the bench's 1.0 V vref at every corner, where it
 was 29 to 99 mV low before the error pair's reference diode and the shift return
@@ -131,22 +141,22 @@ counted.
 
 | Port | Total | To vss and vdd | Port | Total | To vss and vdd |
 |---|---|---|---|---|---|
-| outp | 352.5 | 140.6 | outn | 340.5 | 139.2 |
-| inp | 115.6 | 51.6 | inn | 130.3 | 64.7 |
+| outp | 343.0 | 136.5 | outn | 334.4 | 135.3 |
+| inp | 114.4 | 51.5 | inn | 129.2 | 64.7 |
 | tn0 | 55.2 | 25.3 | lp0 | 57.0 | 18.5 |
-| tn1 | 3.2 | 1.8 | lp1 | 3.7 | 1.0 |
-| tn2 | 20.2 | 7.4 | lp2 | 22.5 | 3.1 |
+| tn1 | 3.2 | 1.8 | lp1 | 4.0 | 1.0 |
+| tn2 | 20.2 | 7.4 | lp2 | 22.6 | 3.1 |
 | tn4 | 35.9 | 7.8 | lp4 | 38.3 | 5.0 |
 | tn8 | 50.1 | 12.0 | lp8 | 52.1 | 8.1 |
-| vcp | 109.5 | 29.8 | vcn | 41.0 | 35.0 |
-| lc | 60.4 | 35.7 | vng | 16.4 | 12.7 |
-| tcm | 10.6 | 5.5 | vnf | 24.7 | 16.0 |
-| vref | 3.5 | 2.5 | | | |
+| vcp | 109.4 | 30.1 | vcn | 41.0 | 35.0 |
+| lc | 60.2 | 36.2 | vng | 16.7 | 12.8 |
+| tcm | 10.3 | 5.6 | vnf | 28.1 | 14.3 |
+| vref | 3.4 | 2.5 | | | |
 
-The capacitance between the outputs (144.4 fF) adds to C2. The outputs now differ by
-12.0 fF (3.5%) and the inputs by 14.7 fF (12%), most of it to the supplies, against
+The capacitance between the outputs (142.2 fF) adds to C2. The outputs differ by
+8.6 fF (2.5%) and the inputs by 14.8 fF (12%), most of it to the supplies, against
 5.8 and 1.6 fF with the group-wide nets. The variants' inputs are within 0.1 fF of
-integ's, and their outputs within 1 fF (integ_n4) and 8 fF (integ_n1, whose wider
+integ's, and their outputs within 1.3 fF (integ_n4) and 8 fF (integ_n1, whose wider
 cmfb rows lengthen the output tracks).
 
 ## Phase lead from group-wide source nets
@@ -226,11 +236,8 @@ The drawn cells still lead their schematic by 2.0 to 5.0 mrad, against 4.1 to 14
 before. The source wiring accounts for most of it. The slice bench with the extracted
 per-slice source wiring added to the schematic (1.32 fF to vss on each source, 0.33 fF
 between sp and sn, 0.24 fF to the other input and 0.18 fF to its own) reads -1.78 mrad
-at tt against 0.10, and -1.39 against 0.71 at ss_hot. The next step is to shorten
-each source's path (its stubs cross two channels and the gate cap band) and keep
-supply tracks out of the channels beside the source lanes, or else to take the
-remaining fixed capacitance out of the gate caps' size. The larger shift on node 1,
-and the input and output imbalance above, are still open.
+at tt against 0.10, and -1.39 against 0.71 at ss_hot. What remained is traced in
+extracted-putback.md.
 
 ## Rules the drawings broke
 
