@@ -41,7 +41,7 @@ vout3n out3n 0 1.0
 
 * load line of the active groups, a cascoded diode on a tail copy as in the
 * filter's load bias; the off group's loads and the common-mode shares sit at vdd
-xlinetail lineon tn0 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlinetail lineon tn0 0 0 sky130_fd_pr__nfet_01v8 w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 xlinecasc lineon vcp linemid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xlineload linemid lineon linesource vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xlinedegen vdd linesource 0 sky130_fd_pr__res_high_po w=1.4 l=7

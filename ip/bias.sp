@@ -159,10 +159,12 @@ xtn0start vdd replican tn0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 
 * Cascode line: one slice side of current through a copy of the OTA cascode
 * over an LVT device in triode. Its W/L (1 / 1.2) puts the loads' VSD about
-* 0.1 V above vdsat at every corner.
-xcassink vcp tn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.1 V above vdsat at every corner. The copy is W 5 rather than W 3, which
+* gives the OTA cascodes 8 mV more at ss_hot with the outputs at 1.1 V and
+* takes 5 mV from the loads at ss_cold.
+xcassink vcp tn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xcasload casmid vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcascode vcp vcp casmid vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode vcp vcp casmid vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * trim lines
 xtrim1 vdd vss trim0 tn0 tn1 bias_trim
@@ -171,38 +173,38 @@ xtrim4 vdd vss trim2 tn0 tn4 bias_trim
 xtrim8 vdd vss trim3 tn0 tn8 bias_trim
 
 * negr line: 17 + code units of about 0.17 uA, W kept above the narrow bin
-xnegunit1 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit2 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit3 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit4 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit5 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit6 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit7 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit8 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit9 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit10 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit11 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit12 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit13 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit14 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit15 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit16 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit17 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit18 negsum tn1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit19 negsum tn2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit20 negsum tn2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit21 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit22 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit23 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit24 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit25 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit26 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit27 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit28 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit29 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit30 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit31 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xnegunit32 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=9.2 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xnegunit1 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit2 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit3 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit4 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit5 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit6 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit7 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit8 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit9 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit10 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit11 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit12 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit13 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit14 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit15 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit16 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit17 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit18 negsum tn1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit19 negsum tn2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit20 negsum tn2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit21 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit22 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit23 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit24 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit25 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit26 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit27 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit28 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit29 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit30 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit31 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit32 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
 
 * 8:1 mirror into the vng diode, about 0.5 uA at code 7
 * Units of W 1 L 16 run at gm/ID near 4, so the ratio holds to under 1% at one

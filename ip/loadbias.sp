@@ -5,10 +5,10 @@
 * half on vref, over one slice tail; the gate branch below brings the other side
 xfollow vdd vref rs vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38
 xhalf rs centre vss sky130_fd_pr__res_high_po w=0.345 l=19
-xcentail centre tn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcentail centre tn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * hold gate: one slice side from a tn0 copy into a diode on the centre copy
-xgatesink pref tn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgatesink pref tn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xgatediode pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgatesource hold pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgatecopy hold hold centre vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -16,7 +16,7 @@ xgatecopy hold hold centre vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16
 * Replica, four slice sides: tail on tn0 into a cascoded diode load. The hold
 * device is four gate copies, so the tail's drain sits on the centre copy and
 * the tail runs at the slices' own drain voltage.
-xtail drain tn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtail drain tn0 vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 xhold lp0 hold drain vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcasc lp0 vcp mid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xload mid lp0 src vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58

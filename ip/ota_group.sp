@@ -32,8 +32,10 @@ xncascn outp vcn dp vss sky130_fd_pr__nfet_01v8 w={max(1.5*slices,0.42)} l={0.15
 xdegenp sp mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={rlength*19*max(0.345*slices,0.35)/(0.345*slices)}
 xdegenn sn mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={rlength*19*max(0.345*slices,0.35)/(0.345*slices)}
 
-* centre-fed tail, whose noise stays common-mode
-xtail mid tn vss vss sky130_fd_pr__nfet_01v8 w={max(8*slices,0.42)} l={2*max(8*slices,0.42)/(8*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(8*slices,0.42)} as={0.29*max(8*slices,0.42)} pd={2*max(8*slices,0.42)+0.58} ps={2*max(8*slices,0.42)+0.58}
+* Centre-fed tail, whose noise stays common-mode. Two fingers of W 8 L 2 put
+* vdsat near 125 mV at ss_hot, so the tail keeps 60 mV at 0.95 V input common
+* mode. Every device that mirrors a tail line is doubled the same way.
+xtail mid tn vss vss sky130_fd_pr__nfet_01v8 w={2*max(8*slices,0.42)} l={2*max(8*slices,0.42)/(8*slices)} nf={2*max(floor(slices+0.5),1)} ad={0.58*max(8*slices,0.42)} as={0.58*max(8*slices,0.42)} pd={4*max(8*slices,0.42)+1.16*max(floor(slices+0.5),1)} ps={4*max(8*slices,0.42)+1.16*max(floor(slices+0.5),1)}
 
 * Fixed loads at L 1 (gm/ID near 7.5 against 9.8 at L 0.5) with about 35 mV
 * across res_high_po in their sources, for less noise current on the node.
@@ -43,10 +45,11 @@ xldegn vdd lsn vss sky130_fd_pr__res_high_po w={max(0.35*slices*loadshare,0.35)}
 xloadp cp lp lsp vdd sky130_fd_pr__pfet_01v8 w={max(3*slices*loadshare,0.42)} l={1*max(3*slices*loadshare,0.42)/(3*slices*loadshare)} nf={max(floor(slices*loadshare+0.5),1)} ad={0.29*max(3*slices*loadshare,0.42)} as={0.29*max(3*slices*loadshare,0.42)} pd={2*max(3*slices*loadshare,0.42)+0.58} ps={2*max(3*slices*loadshare,0.42)+0.58}
 xloadn cn lp lsn vdd sky130_fd_pr__pfet_01v8 w={max(3*slices*loadshare,0.42)} l={1*max(3*slices*loadshare,0.42)/(3*slices*loadshare)} nf={max(floor(slices*loadshare+0.5),1)} ad={0.29*max(3*slices*loadshare,0.42)} as={0.29*max(3*slices*loadshare,0.42)} pd={2*max(3*slices*loadshare,0.42)+0.58} ps={2*max(3*slices*loadshare,0.42)+0.58}
 
-* LVT cascodes at W 8, wider than the bias generator's W 3 copy, so their
-* sources sit about 50 mV lower and the degenerated loads keep their headroom
-* at ss_cold and 1.7 V. Every MOS of a slice is one finger of the slice's width,
-* as the cell draws it, because the kit's models are binned by finger width.
+* LVT cascodes at W 8, wider than the bias generator's W 5 copy, so their
+* sources sit 20 to 35 mV lower and the degenerated loads keep their headroom
+* at ss_cold and 1.7 V. Every MOS of a slice is one finger of the slice's width
+* (the tail two), as the cell draws it, because the kit's models are binned by
+* finger width.
 xcascp outn vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w={max(8*slices,0.42)} l={0.5*max(8*slices,0.42)/(8*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(8*slices,0.42)} as={0.29*max(8*slices,0.42)} pd={2*max(8*slices,0.42)+0.58} ps={2*max(8*slices,0.42)+0.58}
 xcascn outp vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w={max(8*slices,0.42)} l={0.5*max(8*slices,0.42)/(8*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(8*slices,0.42)} as={0.29*max(8*slices,0.42)} pd={2*max(8*slices,0.42)+0.58} ps={2*max(8*slices,0.42)+0.58}
 .ends ota_slice

@@ -94,8 +94,8 @@ xkickcn v4n vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 * narrow as a pair gets, and its common source stays near 0.45 V above the tails.
 xboostp v4p v4n bsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xboostn v4n v4p bsrc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xboostt1 bsrc ttn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xboostt2 bsrc ttn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xboostt1 bsrc ttn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xboostt2 bsrc ttn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * loss doublet, 4.75 tail units a pair
 * Each pair is diode-connected with a 16:1 width ratio, which offsets its
@@ -105,12 +105,12 @@ xboostt2 bsrc ttn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * ratios only. Each 10% more loss current takes about 12 mV off the swing.
 xlossap v4p v4p lsrca vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xlossan v4n v4n lsrca vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 ad=0.51 as=0.51 pd=4.08 ps=4.08
-xlossat1 lsrca ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=2 ad=2.76 as=2.76 pd=19.58 ps=19.58
-xlossat2 lsrca ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=2 ad=2.76 as=2.76 pd=19.58 ps=19.58
+xlossat1 lsrca ttn0 vss vss sky130_fd_pr__nfet_01v8 w=19 l=2 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
+xlossat2 lsrca ttn0 vss vss sky130_fd_pr__nfet_01v8 w=19 l=2 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
 xlossbp v4p v4p lsrcb vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.35 ad=0.51 as=0.51 pd=4.08 ps=4.08
 xlossbn v4n v4n lsrcb vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
-xlossbt1 lsrcb ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=2 ad=2.76 as=2.76 pd=19.58 ps=19.58
-xlossbt2 lsrcb ttn0 vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=2 ad=2.76 as=2.76 pd=19.58 ps=19.58
+xlossbt1 lsrcb ttn0 vss vss sky130_fd_pr__nfet_01v8 w=19 l=2 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
+xlossbt2 lsrcb ttn0 vss vss sky130_fd_pr__nfet_01v8 w=19 l=2 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
 
 * supply for boost and loss, 5.75 load units a side
 * Each side is the slice's degenerated load at 5.75 slices (W 17.25, L 1, source
@@ -129,13 +129,13 @@ xsupplyn v4n tlp0 supplysn vdd sky130_fd_pr__pfet_01v8 w=17.25 l=1 nf=6 ad=5.00 
 * The LVT mirror keeps the pair's drains clear of its sources at 1.7 V.
 xslicep sa v5p scom vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xslicen so v5n scom vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xslicet scom ttn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslicet scom ttn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xslicemd sa sa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xslicemo so sa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * slicer second stage, matched to the mirror so s2 sits mid-rail at balance
 xslice2p s2 so vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xslice2n s2 ttn0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslice2n s2 ttn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * slicer off state
 xsliceoffo so testi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
