@@ -172,39 +172,41 @@ xtrim2 vdd vss trim1 tn0 tn2 bias_trim
 xtrim4 vdd vss trim2 tn0 tn4 bias_trim
 xtrim8 vdd vss trim3 tn0 tn8 bias_trim
 
-* negr line: 17 + code units of about 0.17 uA, W kept above the narrow bin
-xnegunit1 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit2 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit3 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit4 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit5 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit6 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit7 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit8 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit9 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit10 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit11 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit12 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit13 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit14 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit15 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit16 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit17 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit18 negsum tn1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit19 negsum tn2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit20 negsum tn2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit21 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit22 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit23 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit24 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit25 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit26 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit27 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit28 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit29 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit30 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit31 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
-xnegunit32 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.2 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+* negr line: 17 + code units of about 0.17 uA, W kept above the narrow bin.
+* At the lower tn0 of the two-finger tails L 9.2 gave 7% more current, so the
+* units are L 9.6.
+xnegunit1 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit2 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit3 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit4 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit5 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit6 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit7 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit8 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit9 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit10 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit11 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit12 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit13 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit14 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit15 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit16 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit17 negsum tn0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit18 negsum tn1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit19 negsum tn2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit20 negsum tn2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit21 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit22 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit23 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit24 negsum tn4 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit25 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit26 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit27 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit28 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit29 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit30 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit31 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
+xnegunit32 negsum tn8 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=9.6 nf=2 ad=0.35 as=0.35 pd=3.56 ps=3.56
 
 * 8:1 mirror into the vng diode, about 0.5 uA at code 7
 * Units of W 1 L 16 run at gm/ID near 4, so the ratio holds to under 1% at one
