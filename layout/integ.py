@@ -35,7 +35,7 @@ SLICE = {
     "pair": (2.4, 1.0, 1),
     "cross": (0.625, 1.0, 1),
     "ncascode": (1.5, 0.15, 1),
-    "tail": (8.0, 2.0, 1),
+    "tail": (16.0, 2.0, 2),
     "pcascode": (8.0, 0.5, 1),
     "load": (3.0, 1.0, 1),
     "degeneration": (0.345, 19.0 * 0.945),
@@ -770,14 +770,16 @@ def support_rows(notas):
     # A drain column inside a strip serves the fingers on both its sides, so three
     # devices of one finger cannot share a diffusion. The reference diode therefore
     # has its own strip at the mirror's diode end, and so has the return sink.
+    # The error tail's bias sink has fingers of 8 um, twice the follower sinks',
+    # so it also takes a strip of its own beside theirs.
     mirror_columns, mirror_gates = paired(notas, ("esense", "up"), ("lc", "up"), ("vss", "down"),
                                           "esense", "esense")
     rows.append(("support_n", "p", [
         fet_part(2, 1, alternating(notas, ("vss", "down"), ("eref", "up")), ["eref"] * notas, "nfet"),
         fet_part(2, 1, mirror_columns, mirror_gates, "nfet"),
-        fet_part(4, 2, [("fr", "up"), ("vss", "down")], ["tcm"], "nfet"),
-        fet_part(4, 2, [("fp", "up"), ("vss", "down"), ("pbias", "up"), ("vss", "down"), ("fn", "up")],
-                 ["tcm"] * 4, "nfet"),
+        fet_part(8, 2, alternating(2, ("vss", "down"), ("pbias", "up")), ["tcm"] * 2, "nfet"),
+        fet_part(4, 2, [("vss", "down"), ("fp", "up"), ("vss", "down"), ("fr", "up"), ("vss", "down"),
+                        ("fn", "up"), ("vss", "down")], ["tcm"] * 6, "nfet"),
         fet_part(0.6, 20, [("src", "up"), ("nmid", "down")], ["vng"], "nfet"),
         fet_part(0.6, 16, [("nmid", "down"), ("vss", "up")], ["vng"], "nfet"),
         fet_part(1, 8, [("vss", "down"), ("rd", "up")], ["vnf"], "nfet"),

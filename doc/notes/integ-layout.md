@@ -45,7 +45,8 @@ two nets' stubs or lane pieces would come closer than the metal spacing.
 Every slice size sits in the SLICE table at the top of the script, with the device
 kinds in KIND, and each slice is drawn from it the same way. A device is written as
 (width, length, fingers), so a new size or finger count is one edit there. Every MOS
-of a slice is one finger. The base group's loads are 2.06 um wide (the schematic's
+of a slice is one finger, except the tail, which is two fingers of 8 um on either side
+of its centre drain. The base group's loads are 2.06 um wide (the schematic's
 2.0625), and the common-mode share is four fingers of 3.75 um a side against five of
 3 um. The gate caps are drawn 0.625 um wide, the nearest grid width to 0.624. The NMOS
 cascode at L 0.15 is shorter than its gate contact, so its gate ends in a poly head,
@@ -58,7 +59,7 @@ integrator is drawn once, above the OTA and centred on its axis:
 
 | Row | Content |
 |---|---|
-| support_n | cmfb reference diode, error mirror and sinks, negr tail (L 20 and L 16), clamp shift return sink (L 8) |
+| support_n | cmfb reference diode, error mirror, error tail bias sink, follower sinks, negr tail (L 20 and L 16), clamp shift return sink (L 8) |
 | support_lvt | cmfb followers, negr cross pair |
 | support_p | cmfb error tail behind its bias diode, share master, clamp shift return diode and its two copies (L 2) |
 | support_plvt | cmfb error pair, master cascode, clamp pair as 8 interdigitated fingers |
@@ -76,7 +77,10 @@ on eref, and the error mirror is interdigitated the same way. A drain column ins
 strip serves the fingers on both its sides, so three devices of one finger cannot
 share a diffusion. The reference diode therefore has its own strip at the mirror's
 diode end, and the shift return sink its own beside the two level-shift sinks. The
-two return copies share one source column, with the return diode beside them.
+two return copies share one source column, with the return diode beside them. The
+three follower sinks are one strip of six 4 um fingers, the reference sink between the
+node sinks, and the error tail's bias sink, whose two fingers are 8 um wide, has a
+strip of its own beside them.
 
 The C2 array is on the right, with the cmfb sense bypass capacitors in a row above it.
 
@@ -115,23 +119,23 @@ SIGNOFF PASS, and the planted fault is caught by LVS.
 
 | Item | integ | integ_n1 | integ_n4 |
 |---|---|---|---|
-| Size | 215.2 by 272.3 um | 224.8 by 272.3 um | 217.1 by 272.3 um |
+| Size | 218.6 by 276.3 um | 228.3 by 276.3 um | 220.5 by 276.3 um |
 | Magic and KLayout DRC | clean | clean | clean |
 | LVS | matched, 23 ports | matched | matched |
-| Wiring capacitance | 2,313 fF | 2,436 fF | 2,334 fF |
+| Wiring capacitance | 2,375 fF | 2,501 fF | 2,396 fF |
 
 The integ_cell bench, from `signoff sim signoff/integ.toml integ_cell --corner C`:
 
 | Corner | g_us, extracted | Output level, extracted |
 |---|---|---|
-| tt | 323.8 | 0.997 V |
-| ss_hot | 278.5 | 1.002 V |
-| ss_cold | 296.1 | 0.985 V |
-| ff_cold | 382.7 | 0.994 V |
+| tt | 324.1 | 1.014 V |
+| ss_hot | 278.9 | 1.023 V |
+| ss_cold | 295.9 | 1.007 V |
+| ff_cold | 383.3 | 1.006 V |
 
-The output level sits within 16 mV of the bench's 1.0 V vref at every corner, where it
-was 29 to 99 mV low before the error pair's reference diode and the shift return
-(cmfb-systematic-offset.md).
+The output level sits within 23 mV of the bench's 1.0 V vref at every corner. It was
+within 16 mV before the two-finger tails, and 29 to 99 mV low before the error pair's
+reference diode and the shift return (cmfb-systematic-offset.md).
 
 ## Port capacitance
 
@@ -141,20 +145,20 @@ counted.
 
 | Port | Total | To vss and vdd | Port | Total | To vss and vdd |
 |---|---|---|---|---|---|
-| outp | 343.0 | 136.5 | outn | 334.4 | 135.3 |
+| outp | 345.8 | 138.1 | outn | 337.4 | 137.2 |
 | inp | 114.4 | 51.5 | inn | 129.2 | 64.7 |
-| tn0 | 55.2 | 25.3 | lp0 | 57.0 | 18.5 |
-| tn1 | 3.2 | 1.8 | lp1 | 4.0 | 1.0 |
-| tn2 | 20.2 | 7.4 | lp2 | 22.6 | 3.1 |
-| tn4 | 35.9 | 7.8 | lp4 | 38.3 | 5.0 |
-| tn8 | 50.1 | 12.0 | lp8 | 52.1 | 8.1 |
-| vcp | 109.4 | 30.1 | vcn | 41.0 | 35.0 |
-| lc | 60.2 | 36.2 | vng | 16.7 | 12.8 |
-| tcm | 10.3 | 5.6 | vnf | 28.1 | 14.3 |
+| tn0 | 83.4 | 41.5 | lp0 | 57.0 | 18.5 |
+| tn1 | 5.6 | 3.1 | lp1 | 4.0 | 1.0 |
+| tn2 | 24.9 | 9.8 | lp2 | 22.6 | 3.1 |
+| tn4 | 44.6 | 12.4 | lp4 | 38.3 | 5.0 |
+| tn8 | 66.3 | 21.2 | lp8 | 52.1 | 8.1 |
+| vcp | 109.8 | 30.3 | vcn | 41.0 | 35.0 |
+| lc | 62.1 | 36.8 | vng | 17.6 | 13.5 |
+| tcm | 18.9 | 10.0 | vnf | 28.5 | 14.5 |
 | vref | 3.4 | 2.5 | | | |
 
-The capacitance between the outputs (142.2 fF) adds to C2. The outputs differ by
-8.6 fF (2.5%) and the inputs by 14.8 fF (12%), most of it to the supplies, against
+The capacitance between the outputs (143.3 fF) adds to C2. The outputs differ by
+8.4 fF (2.5%) and the inputs by 14.8 fF (12%), most of it to the supplies, against
 5.8 and 1.6 fF with the group-wide nets. The variants' inputs are within 0.1 fF of
 integ's, and their outputs within 1.3 fF (integ_n4) and 8 fF (integ_n1, whose wider
 cmfb rows lengthen the output tracks).
