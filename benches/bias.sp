@@ -77,7 +77,7 @@ let vcp_margin_mv = 1e4
 foreach ota xota1 xota2 xota3
   foreach group xbase_1 xbase_2 xbase_3 xbase_4 xbase_5 xbase_6 xbase_7 xbase_8 xbase_9 xbase_10 xbase_11 xbase_12 xbase_13 xbase_14 xbase_15 xbase_16 xtrim1_1 xtrim2_1 xtrim2_2 xtrim4_1 xtrim4_2 xtrim4_3 xtrim4_4
     foreach side p n
-      let margin = 1e3*(v({$ota}.{$group}.ls{$side}) - v({$ota}.{$group}.c{$side}) - @m.{$ota}.{$group}.xload{$side}.msky130_fd_pr__pfet_01v8[vdsat])
+      let margin = 1e3*(v({$ota}.{$group}.xstack.ls{$side}) - v({$ota}.{$group}.xstack.c{$side}) - @m.{$ota}.{$group}.xstack.xload{$side}.msky130_fd_pr__pfet_01v8[vdsat])
       if margin < vcp_margin_mv
         let vcp_margin_mv = margin
       end

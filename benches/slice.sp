@@ -46,22 +46,22 @@ let pcasc_mv = 1e4
 let load_mv = 1e4
 let pair_mv = 1e4
 foreach group xbase_1 xbase_2 xbase_3 xbase_4 xbase_5 xbase_6 xbase_7 xbase_8 xbase_9 xbase_10 xbase_11 xbase_12 xbase_13 xbase_14 xbase_15 xbase_16 xtrim1_1 xtrim2_1 xtrim2_2 xtrim4_1 xtrim4_2 xtrim4_3 xtrim4_4
-  let margin = 1e3*(@m.xheld.{$group}.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xheld.{$group}.xtail.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin = 1e3*(@m.xheld.{$group}.xstack.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xheld.{$group}.xstack.xtail.msky130_fd_pr__nfet_01v8[vdsat])
   let tail_mv = min(tail_mv, margin)
   foreach side p n
-    let margin = 1e3*(@m.xheld.{$group}.xncasc{$side}.msky130_fd_pr__nfet_01v8[vds] - @m.xheld.{$group}.xncasc{$side}.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin = 1e3*(@m.xheld.{$group}.xstack.xncasc{$side}.msky130_fd_pr__nfet_01v8[vds] - @m.xheld.{$group}.xstack.xncasc{$side}.msky130_fd_pr__nfet_01v8[vdsat])
     let ncasc_mv = min(ncasc_mv, margin)
-    let margin = 1e3*(@m.xheld.{$group}.xpair{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xheld.{$group}.xpair{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let margin = 1e3*(@m.xheld.{$group}.xstack.xpair{$side}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xheld.{$group}.xstack.xpair{$side}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     let pair_mv = min(pair_mv, margin)
-    let margin = 1e3*(abs(@m.xheld.{$group}.xcasc{$side}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld.{$group}.xcasc{$side}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let margin = 1e3*(abs(@m.xheld.{$group}.xstack.xcasc{$side}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld.{$group}.xstack.xcasc{$side}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
     let pcasc_mv = min(pcasc_mv, margin)
-    let margin = 1e3*(abs(@m.xheld.{$group}.xload{$side}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xheld.{$group}.xload{$side}.msky130_fd_pr__pfet_01v8[vdsat]))
+    let margin = 1e3*(abs(@m.xheld.{$group}.xstack.xload{$side}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xheld.{$group}.xstack.xload{$side}.msky130_fd_pr__pfet_01v8[vdsat]))
     let load_mv = min(load_mv, margin)
   end
 end
-let tail_ua = 1e6*@m.xheld.xbase_1.xtail.msky130_fd_pr__nfet_01v8[id]
+let tail_ua = 1e6*@m.xheld.xbase_1.xstack.xtail.msky130_fd_pr__nfet_01v8[id]
 let free_cm = (v(freep) + v(freen))/2
-let pair_drain = v(xheld.xbase_1.dn)
+let pair_drain = v(xheld.xbase_1.xstack.dn)
 let centre = v(xheld.xbase_1.mid)
 let vcn_level = v(vcn)
 set tail_mv = "$&tail_mv"
@@ -128,11 +128,11 @@ foreach code 0 15
   end
   let least = 1e4
   foreach group $groups
-    let least = min(least, 1e3*(@m.xheld.{$group}.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xheld.{$group}.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
+    let least = min(least, 1e3*(@m.xheld.{$group}.xstack.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xheld.{$group}.xstack.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
     foreach side p n
-      let least = min(least, 1e3*(@m.xheld.{$group}.xncasc{$side}.msky130_fd_pr__nfet_01v8[vds] - @m.xheld.{$group}.xncasc{$side}.msky130_fd_pr__nfet_01v8[vdsat]))
-      let least = min(least, 1e3*(abs(@m.xheld.{$group}.xcasc{$side}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld.{$group}.xcasc{$side}.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-      let least = min(least, 1e3*(abs(@m.xheld.{$group}.xload{$side}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xheld.{$group}.xload{$side}.msky130_fd_pr__pfet_01v8[vdsat])))
+      let least = min(least, 1e3*(@m.xheld.{$group}.xstack.xncasc{$side}.msky130_fd_pr__nfet_01v8[vds] - @m.xheld.{$group}.xstack.xncasc{$side}.msky130_fd_pr__nfet_01v8[vdsat]))
+      let least = min(least, 1e3*(abs(@m.xheld.{$group}.xstack.xcasc{$side}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xheld.{$group}.xstack.xcasc{$side}.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+      let least = min(least, 1e3*(abs(@m.xheld.{$group}.xstack.xload{$side}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xheld.{$group}.xstack.xload{$side}.msky130_fd_pr__pfet_01v8[vdsat])))
     end
   end
   echo "stack_margin_mv_c$code = $&least"

@@ -50,3 +50,22 @@ xtrim8_7 outp outn inp inn vdd vss tn8 lp8 vcp vcn ota_slice slices={scale} rlen
 xtrim8_8 outp outn inp inn vdd vss tn8 lp8 vcp vcn ota_slice slices={scale} rlength=0.945
 
 .ends ota
+
+* The same OTA with each group's transistors merged into one device of the
+* group's fingers, for the OTAs outside the drawn cell. The kit's models hold
+* one card an instance, so writing every OTA slice by slice made a run of the
+* whole filter ten times slower and five times larger.
+.subckt ota_merged outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc vcp vcn scale=1
+xbase outp outn inp inn vdd vss tn0 lp0 vcp vcn sp16 sn16 mid16 ota_stack slices={16*scale} loadshare=0.6875
+xbasedegen sp16 sn16 mid16 vss degen16 scale={scale}
+xshare outp outn vdd lc vcp ota_cmshare slices={5*scale}
+
+xtrim1 outp outn inp inn vdd vss tn1 lp1 vcp vcn sp1 sn1 mid1 ota_stack slices={1*scale}
+xtrim1degen sp1 sn1 mid1 vss degen1 scale={scale}
+xtrim2 outp outn inp inn vdd vss tn2 lp2 vcp vcn sp2 sn2 mid2 ota_stack slices={2*scale}
+xtrim2degen sp2 sn2 mid2 vss degen2 scale={scale}
+xtrim4 outp outn inp inn vdd vss tn4 lp4 vcp vcn sp4 sn4 mid4 ota_stack slices={4*scale}
+xtrim4degen sp4 sn4 mid4 vss degen4 scale={scale}
+xtrim8 outp outn inp inn vdd vss tn8 lp8 vcp vcn sp8 sn8 mid8 ota_stack slices={8*scale}
+xtrim8degen sp8 sn8 mid8 vss degen8 scale={scale}
+.ends ota_merged

@@ -2,6 +2,21 @@
 * A fractional slices (the weighted OTAs) keeps each device's W/L and lengthens it below its least width.
 
 .subckt ota_slice outp outn inp inn vdd vss tn lp vcp vcn slices=1 loadshare=1 rlength=1
+xstack outp outn inp inn vdd vss tn lp vcp vcn sp sn mid ota_stack slices={slices} loadshare={loadshare}
+
+* Degeneration, two halves about the tail node. At the G that the bias loop
+* holds the length sets the tail, 11.6 uA a slice, and the slice's THD follows
+* that current rather than the pair's gm/ID. At 17.2 um (9.6 uA) THD missed its row.
+* Kept narrow because its substrate capacitance puts a phase lead on the slice.
+* A slice written alone passes rlength 0.945: at the 0.35 um least width the
+* kit's narrow-width term reads 5.5% above the wide group's share (20.14 against
+* 19.08 kOhm at tt), and the shorter strip keeps the tail current and G.
+xdegenp sp mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={rlength*19*max(0.345*slices,0.35)/(0.345*slices)}
+xdegenn sn mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={rlength*19*max(0.345*slices,0.35)/(0.345*slices)}
+.ends ota_slice
+
+* The slice's transistors, without its degeneration
+.subckt ota_stack outp outn inp inn vdd vss tn lp vcp vcn sp sn mid slices=1 loadshare=1
 
 * input pair, gm/ID about 13 at 5.8 uA a side
 xpairp dn inp sp vss sky130_fd_pr__nfet_01v8_lvt w={max(2.4*slices,0.42)} l={1*max(2.4*slices,0.42)/(2.4*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(2.4*slices,0.42)} as={0.29*max(2.4*slices,0.42)} pd={2*max(2.4*slices,0.42)+0.58} ps={2*max(2.4*slices,0.42)+0.58}
@@ -22,15 +37,6 @@ xcrossn sn inp sn vss sky130_fd_pr__nfet_01v8_lvt w={max(0.624*slices,0.42)} l={
 xncascp outn vcn dn vss sky130_fd_pr__nfet_01v8 w={max(1.5*slices,0.42)} l={0.15*max(1.5*slices,0.42)/(1.5*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(1.5*slices,0.42)} as={0.29*max(1.5*slices,0.42)} pd={2*max(1.5*slices,0.42)+0.58} ps={2*max(1.5*slices,0.42)+0.58}
 xncascn outp vcn dp vss sky130_fd_pr__nfet_01v8 w={max(1.5*slices,0.42)} l={0.15*max(1.5*slices,0.42)/(1.5*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(1.5*slices,0.42)} as={0.29*max(1.5*slices,0.42)} pd={2*max(1.5*slices,0.42)+0.58} ps={2*max(1.5*slices,0.42)+0.58}
 
-* Degeneration, two halves about the tail node. At the G that the bias loop
-* holds the length sets the tail, 11.6 uA a slice, and the slice's THD follows
-* that current rather than the pair's gm/ID. At 17.2 um (9.6 uA) THD missed its row.
-* Kept narrow because its substrate capacitance puts a phase lead on the slice.
-* A slice written alone passes rlength 0.945: at the 0.35 um least width the
-* kit's narrow-width term reads 5.5% above the wide group's share (20.14 against
-* 19.08 kOhm at tt), and the shorter strip keeps the tail current and G.
-xdegenp sp mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={rlength*19*max(0.345*slices,0.35)/(0.345*slices)}
-xdegenn sn mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={rlength*19*max(0.345*slices,0.35)/(0.345*slices)}
 
 * Centre-fed tail, whose noise stays common-mode. Two fingers of W 8 L 2 put
 * vdsat near 125 mV at ss_hot, so the tail keeps 60 mV at 0.95 V input common
@@ -52,7 +58,7 @@ xloadn cn lp lsn vdd sky130_fd_pr__pfet_01v8 w={max(3*slices*loadshare,0.42)} l=
 * finger width.
 xcascp outn vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w={max(8*slices,0.42)} l={0.5*max(8*slices,0.42)/(8*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(8*slices,0.42)} as={0.29*max(8*slices,0.42)} pd={2*max(8*slices,0.42)+0.58} ps={2*max(8*slices,0.42)+0.58}
 xcascn outp vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w={max(8*slices,0.42)} l={0.5*max(8*slices,0.42)/(8*slices)} nf={max(floor(slices+0.5),1)} ad={0.29*max(8*slices,0.42)} as={0.29*max(8*slices,0.42)} pd={2*max(8*slices,0.42)+0.58} ps={2*max(8*slices,0.42)+0.58}
-.ends ota_slice
+.ends ota_stack
 
 * Common-mode share of the loads: the part of a node's load current that its cmfb steers
 .subckt ota_cmshare outp outn vdd lc vcp slices=1
@@ -77,3 +83,32 @@ xslice_6 outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices/8} rle
 xslice_7 outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices/8} rlength=0.945
 xslice_8 outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices/8} rlength=0.945
 .ends ota_group
+
+* Degeneration of whole slices, as a bank of one-slice strips, for the merged
+* OTA: a group's wide strip reads 1.5 to 1.8% off its slices over the corners,
+* since the kit's width offset does not scale with the width. A scale below
+* one lengthens each strip, as a fractional slice does.
+.subckt degen1 sp sn mid vss scale=1
+xdegenp sp mid vss sky130_fd_pr__res_high_po w=0.35 l={0.945*19*0.35/(0.345*scale)}
+xdegenn sn mid vss sky130_fd_pr__res_high_po w=0.35 l={0.945*19*0.35/(0.345*scale)}
+.ends degen1
+
+.subckt degen2 sp sn mid vss scale=1
+xhalf1 sp sn mid vss degen1 scale={scale}
+xhalf2 sp sn mid vss degen1 scale={scale}
+.ends degen2
+
+.subckt degen4 sp sn mid vss scale=1
+xhalf1 sp sn mid vss degen2 scale={scale}
+xhalf2 sp sn mid vss degen2 scale={scale}
+.ends degen4
+
+.subckt degen8 sp sn mid vss scale=1
+xhalf1 sp sn mid vss degen4 scale={scale}
+xhalf2 sp sn mid vss degen4 scale={scale}
+.ends degen8
+
+.subckt degen16 sp sn mid vss scale=1
+xhalf1 sp sn mid vss degen8 scale={scale}
+xhalf2 sp sn mid vss degen8 scale={scale}
+.ends degen16
