@@ -187,7 +187,7 @@ pass on the revised plan by hand. Its cases, with what the second cut does:
      - At typical process the ripple rose from 0.63 dB at 1.8 V to 0.80 dB at
        1.7 V.
      - degrades ripple margin
-     - The load cascodes are wider than their bias copy so the degenerated loads keep their headroom at 1.7 V. The row is not met at every corner yet (listed).
+     - The load cascodes are wider than their bias copy so the degenerated loads keep their headroom at 1.7 V, and the node capacitors and output weights are set for the least worst ripple over the corners. On the schematic (ac bench, commit aaa16cf) the ripple reads 0.68 to 0.95 dB from 1.7 to 1.9 V at tt, ss_cold and ff_cold and at ss_hot and 1.7 V; at ss_hot and 1.9 V the best-code search gives no value (listed).
      - The project row ``ripple_supply`` (1.7 and 1.9 V at every corner).
    * - 22
      - A burst of 800 mVpp at cutoff left ss_cold oscillating at about 150 mV.
@@ -216,12 +216,12 @@ pass on the revised plan by hand. Its cases, with what the second cut does:
      - hides a start-up fault
      - Every common-mode level must settle within 50 mV of vref and the 1 MHz
        gain within 0.05 dB of a final value that lies within 1 dB of unity.
-       The nodes with several OTAs (node 1 and the output) still settle 55 to 61 mV from vref, because the load replica's tail runs at a higher drain voltage than the slices' (listed).
+       The load replica's tail sits at the slices' centre-node voltage and the common-mode loops are balanced, so every level settles within 10 mV of vref; the bench reads 3.0 us at tt and 3.4 us at ss_cold (commit aaa16cf, schematic).
      - ``startup`` at every corner; ``tests/test_measure.py``.
    * - 26
      - At gm/ID 11 the power would reach 7.8 to 8.3 mW.
      - breaks the power row
-     - Pairs stay near gm/ID 13; the trim range carries the G spread. The power bench reads 7.44 mW at tt.
+     - Pairs stay near gm/ID 13; the trim range carries the G spread. The power bench reads 7.55 mW at tt (commit aaa16cf), under the 8 mW row but 0.05 mW over the plan's 7.5 mW, after the common-mode loops' error tails went to their nominal current and the tail-line mirrors were doubled.
      - ``power`` at tt.
    * - 27
      - A cascode with its gate fixed leaves the input OTA 0.70 V short at ss_hot
@@ -235,7 +235,7 @@ pass on the revised plan by hand. Its cases, with what the second cut does:
      - A centre-fed tail drops I R / 2, which leaves it near 0.07 to 0.09 V at the
        slow corners with 0.95 V input common mode.
      - breaks the noise fix where noise is judged
-     - Every OTA is centre-fed, the input OTA too, because a netlist switch between split and centre-fed tails made ngspice lose the kit's parameters. The 19 um degeneration that THD needs raised the tail to about 11.6 uA a slice, which takes most of the tail's headroom at ss_hot (listed where the row misses).
+     - Every OTA is centre-fed, the input OTA too, because a netlist switch between split and centre-fed tails made ngspice lose the kit's parameters. Each tail is two fingers of W 8 L 2, with every mirror of the tail lines doubled the same way, and the cascode line's mirror no longer runs in triode at 1.7 V, so every tail, cascode and load keeps at least 61 mV at ss_hot and ss_cold with both input common modes and full-scale peaks (slice bench, commit 989d840).
      - ``slice`` margins at ss_hot and ss_cold with ``--at vincm=0.95,1.05``.
    * - 29
      - A bare-threshold clamp's knee rises when cold while the slice's linear range
