@@ -28,7 +28,7 @@ gds:
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_typ,ff_hot_low,tt_low,tt_high,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
-CROSSING_BENCHES := ac negr cmfb bias testmode
+CROSSING_BENCHES := ac slice negr cmfb bias testmode
 CROSSING_RUN := signoff sim crossings/panflf.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
 
 crossings:
