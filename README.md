@@ -32,32 +32,35 @@ side's source cancel the pair's gate-capacitance lag at every corner.
 
 ## Results
 
-Later changes (trim-code gate dummies on nodes 3 to 5, recalibrated output weights, the load replica at the slices' centre-node voltage, the split test-mode lines and the bias amplifier that converges at 1.7 V) were checked per bench, not by a whole run: `signoff sim signoff/panflf.toml ac startup testmode --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on commit e682644 reads a passband ripple of 0.57 dB at tt and 1.002 dB at ss_cold and a supply ripple of 1.21 dB at ss_cold and 1.9 V, all on the schematic. The CI log holds the whole run of the committed state.
-
-The figures are from `signoff run signoff/panflf.toml` on commit e609660, run whole
-in a work tree of that commit (not a clean clone), with every integrator cell as
-its schematic. The drawn cells (below) pass DRC and LVS and are extracted by
-`signoff run signoff/integ.toml`, but the filter rows do not run on them yet, so no
-figure here is from an extracted layout. Rows that miss are listed in
-`signoff/pending`. The worst value is over tt, ss_hot, ss_cold and ff_cold unless
-the row names fewer, each filter row at its corner's best trim code.
+The figures are from the CI run of commit cc5999b (`.ci/run` on a clean clone with an
+empty HOME), with every integrator cell simulated as its merged schematic twin
+(integ_merged in ip/integ.sp). The drawn cells pass DRC and LVS and are extracted by
+`signoff run signoff/integ.toml` (SIGNOFF PASS in the same run), but the filter rows do
+not run on them yet, so no figure here is from an extracted layout. That run ended
+SIGNOFF FAIL: the negr and cmfb benches, still built from slice-by-slice OTAs, were
+stopped for memory, and ss_hot at 1.9 V and at 0.95 V input common mode gave no value
+(a second operating point of the bias lines, doc/notes/bias-second-state.md). The
+benches now use merged OTAs (commit f4b11d6), which was not run through the whole CI.
+Rows that miss are listed in `signoff/pending`. The worst value is over tt, ss_hot,
+ss_cold and ff_cold unless the row names fewer, each filter row at its corner's best
+trim code.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| Passband ripple up to cutoff | at most 1.0 dB | 1.39 dB | ss_cold | schematic | missed, pending; the row asks for extracted cells |
-| Stopband attenuation, 1.7 to 20 times cutoff | at least 40 dB | 46.4 dB | ff_cold | schematic | met |
-| Cutoff with the best trim code | 9.6 to 10.4 MHz | 9.89 to 10.21 MHz | ss_cold, tt | schematic | met |
-| Output noise, 10 kHz to 10 MHz | at most 200 uV | 142.9 uV | ss_hot | schematic | met |
-| THD, 400 mVpp at 2 MHz | at most -36 dB | -38.5 dB | ss_cold | schematic | met |
-| Supply rejection at 1 MHz, 20 mismatch samples | at least 40 dB | 53.9 dB | tt | schematic | met |
-| Power at code 7 | at most 8 mW | 7.44 mW | tt | schematic | met |
-| 1 MHz gain from power-up | -1 to 1 dB | -0.27 dB | tt | schematic | met |
-| 30 MHz rejection from power-up | at least 40 dB | 51.7 dB | ss_cold | schematic | met |
-| Negative to output conductance | at most 0.95 | 0.66 | ff_cold | schematic | met |
-| Common-mode loop phase margin | at least 45 deg | 81.3 deg | ff_cold | schematic | met |
-| Bias loop phase margin | at least 45 deg | 73.9 deg | ss_cold | schematic | met |
-| Start-up after a 1 us ramp | at most 10 us | no value | all | schematic | missed, pending: node 1 and the output settle 55 to 61 mV from vref |
-| Test-mode count against cutoff (stretch) | at most 2% | 100% | all | schematic | missed: the oscillator does not start (listed) |
+| Passband ripple up to cutoff | at most 1.0 dB | 0.951 dB | ss_cold | schematic | met on the schematic; the row asks for extracted cells |
+| Stopband attenuation, 1.7 to 20 times cutoff | at least 40 dB | 47.8 dB | ff_cold | schematic | met |
+| Cutoff with the best trim code | 9.6 to 10.4 MHz | 9.89 to 10.22 MHz | ff_cold | schematic | met |
+| Output noise, 10 kHz to 10 MHz | at most 200 uV | 147.2 uV | ss_hot | schematic | met, short of the 180 uV aim |
+| THD, 400 mVpp at 2 MHz | at most -36 dB | -36.9 dB | ss_cold | schematic | met |
+| Supply rejection at 1 MHz, mismatch samples | at least 40 dB | 66.7 dB | tt | schematic | met |
+| Power at code 7 | at most 8 mW | 7.55 mW | tt | schematic | met, 0.05 mW over the plan's 7.5 mW |
+| 1 MHz gain from power-up | -1 to 1 dB | -0.22 dB | tt | schematic | met |
+| 30 MHz rejection from power-up | at least 40 dB | 51.0 dB | ss_cold | schematic | met |
+| Negative to output conductance | at most 0.95 | | | schematic | no value at tt (stopped for memory), pending |
+| Common-mode loop phase margin | at least 45 deg | | | schematic | no value (stopped for memory), pending |
+| Bias loop phase margin | at least 45 deg | 72.8 deg | ss_cold | schematic | met |
+| Start-up after a 1 us ramp | at most 10 us | 4.07 us | ss_hot | schematic | met |
+| Test-mode count against cutoff (stretch) | at most 2% | 1.30% | ff_cold | schematic | met |
 | Dynamic range (stretch, model) | at least 60 dB | | | | model not built |
 | Model cutoff against transistors | at most 3% | | | | model not built, pending |
 | Counter bench, reset, slack, routing | | | | | counter not built, pending |
@@ -66,15 +69,15 @@ The project's own rows, from the same run:
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| Recovery 1 us after a burst of twice full scale | at most 5 mV | 0.30 mV | ss_hot | met |
-| Ripple with the supply at 1.7 and 1.9 V | at most 1.0 dB | 1.59 dB | ss_cold, 1.9 V | missed, pending |
-| Ripple over 8 mismatch samples | at most 1.0 dB | 1.08 dB | tt | missed, pending |
-| THD with the input common mode at 0.95 and 1.05 V | at most -36 dB | -38.3 dB | ss_cold, 1.05 V | met |
-| Trim room at code 15 (slow corners) and code 0 (ff_cold) | at least 3% | 4.4% | ff_cold | met |
-| Negr ratio over 16 mismatch samples | at most 0.95 | 0.70 | ff_cold | met |
-| Residual after a kick on every node | at most 1 mV | 0.5 uV | ss_cold | met |
-| Common-mode step settling | at most 1000 ns | 652 ns | ss_hot | met |
-| Least tail, cascode or load margin, codes 0, 7, 15 | at least 50 mV | 0.8 mV | ss_hot, 0.95 V | missed, pending |
+| Recovery 1 us after a burst of twice full scale | at most 5 mV | 0.24 mV | | met |
+| Ripple with the supply at 1.7 and 1.9 V | at most 1.0 dB | 0.95 dB | ss_cold | no value at ss_hot and 1.9 V, pending |
+| Ripple over 8 mismatch samples | at most 1.0 dB | 1.22 dB | tt, sample 7 | missed, pending |
+| THD with the input common mode at 0.95 and 1.05 V | at most -36 dB | | | no value at ss_hot and 0.95 V, pending |
+| Trim room at code 15 (slow corners) and code 0 (ff_cold) | at least 3% | 3.6% | ff_cold | met |
+| Negr ratio over 16 mismatch samples | at most 0.95 | | ff_cold | half the samples stopped for memory, pending |
+| Residual after a kick on every node | at most 1 mV | 9.2 uV | ss_cold | met |
+| Common-mode step settling | at most 1000 ns | | | no value (stopped for memory), pending |
+| Least tail, cascode or load margin, codes 0, 7, 15 | at least 50 mV | 61.2 mV | ss_hot, 0.95 V | met |
 
 ![Response at typical](doc/response.png)
 
