@@ -61,7 +61,7 @@ xbasedegen sp16 sn16 mid16 vss degen16 scale={scale}
 xshare outp outn vdd lc vcp ota_cmshare slices={5*scale}
 
 xtrim1 outp outn inp inn vdd vss tn1 lp1 vcp vcn sp1 sn1 mid1 ota_stack slices={1*scale}
-xtrim1degen sp1 sn1 mid1 vss degen1 scale={scale}
+xtrim1degen sp1 sn1 mid1 vss degen1 slices={scale} rlength=0.945
 xtrim2 outp outn inp inn vdd vss tn2 lp2 vcp vcn sp2 sn2 mid2 ota_stack slices={2*scale}
 xtrim2degen sp2 sn2 mid2 vss degen2 scale={scale}
 xtrim4 outp outn inp inn vdd vss tn4 lp4 vcp vcn sp4 sn4 mid4 ota_stack slices={4*scale}

@@ -4,15 +4,7 @@
 .subckt ota_slice outp outn inp inn vdd vss tn lp vcp vcn slices=1 loadshare=1 rlength=1
 xstack outp outn inp inn vdd vss tn lp vcp vcn sp sn mid ota_stack slices={slices} loadshare={loadshare}
 
-* Degeneration, two halves about the tail node. At the G that the bias loop
-* holds the length sets the tail, 11.6 uA a slice, and the slice's THD follows
-* that current rather than the pair's gm/ID. At 17.2 um (9.6 uA) THD missed its row.
-* Kept narrow because its substrate capacitance puts a phase lead on the slice.
-* A slice written alone passes rlength 0.945: at the 0.35 um least width the
-* kit's narrow-width term reads 5.5% above the wide group's share (20.14 against
-* 19.08 kOhm at tt), and the shorter strip keeps the tail current and G.
-xdegenp sp mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={rlength*19*max(0.345*slices,0.35)/(0.345*slices)}
-xdegenn sn mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={rlength*19*max(0.345*slices,0.35)/(0.345*slices)}
+xdegen sp sn mid vss degen1 slices={slices} rlength={rlength}
 .ends ota_slice
 
 * The slice's transistors, without its degeneration
@@ -84,18 +76,24 @@ xslice_7 outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices/8} rle
 xslice_8 outp outn inp inn vdd vss tn lp vcp vdd ota_slice slices={slices/8} rlength=0.945
 .ends ota_group
 
-* Degeneration of whole slices, as a bank of one-slice strips, for the merged
-* OTA: a group's wide strip reads 1.5 to 1.8% off its slices over the corners,
-* since the kit's width offset does not scale with the width. A scale below
-* one lengthens each strip, as a fractional slice does.
-.subckt degen1 sp sn mid vss scale=1
-xdegenp sp mid vss sky130_fd_pr__res_high_po w=0.35 l={0.945*19*0.35/(0.345*scale)}
-xdegenn sn mid vss sky130_fd_pr__res_high_po w=0.35 l={0.945*19*0.35/(0.345*scale)}
+* Degeneration, two halves about the tail node. At the G that the bias loop
+* holds the length sets the tail, 11.6 uA a slice, and the slice's THD follows
+* that current rather than the pair's gm/ID. At 17.2 um (9.6 uA) THD missed its row.
+* Kept narrow because its substrate capacitance puts a phase lead on the slice.
+* A slice written alone passes rlength 0.945: at the 0.35 um least width the
+* kit's narrow-width term reads 5.5% above the wide group's share (20.14 against
+* 19.08 kOhm at tt), and the shorter strip keeps the tail current and G.
+.subckt degen1 sp sn mid vss slices=1 rlength=1
+xdegenp sp mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={rlength*19*max(0.345*slices,0.35)/(0.345*slices)}
+xdegenn sn mid vss sky130_fd_pr__res_high_po w={max(0.345*slices,0.35)} l={rlength*19*max(0.345*slices,0.35)/(0.345*slices)}
 .ends degen1
 
+* Degeneration of whole slices for the merged OTA, as a bank of one-slice
+* strips: a group's wide strip reads 1.5 to 1.8% off its slices over the
+* corners, since the kit's width offset does not scale with the width.
 .subckt degen2 sp sn mid vss scale=1
-xhalf1 sp sn mid vss degen1 scale={scale}
-xhalf2 sp sn mid vss degen1 scale={scale}
+xhalf1 sp sn mid vss degen1 slices={scale} rlength=0.945
+xhalf2 sp sn mid vss degen1 slices={scale} rlength=0.945
 .ends degen2
 
 .subckt degen4 sp sn mid vss scale=1
