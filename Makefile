@@ -1,7 +1,7 @@
 # panflf: fifth-order elliptic gm-C anti-alias filter on SKY130
 
 CONFIG := signoff/panflf.toml
-CONFIGS := signoff/integ.toml signoff/panflf.toml
+CONFIGS := signoff/integ.toml signoff/panflf.toml signoff/ranges.toml
 RUNS := build/signoff/panflf.sim.ac/spec/ac/tt
 PYTHON_EXE ?= python3
 
