@@ -3,6 +3,7 @@
 .include ../ip/bias.sp
 .include ../ip/ota.sp
 .include ../ip/casbias.sp
+.include ../ip/loadbias.sp
 
 * supplies, reference and trim code 7
 vsupply vdd 0 {vdd}
@@ -25,9 +26,9 @@ vprobereplicaload replicaload replicaloaddrive dc 0 ac 0
 iprobereplicaload 0 replicaload dc 0 ac 0
 
 * three real OTAs, inputs and outputs held at 1.0 V
-xota1 out1p out1n in1p in1n vdd vss1 tn0 tn1 tn2 tn4 tn8 lineon lineon lineon lineon vdd vdd vcp vcn ota
-xota2 out2p out2n incm incm vdd 0 tn0 tn1 tn2 tn4 tn8 lineon lineon lineon lineon vdd vdd vcp vcn ota
-xota3 out3p out3n incm incm vdd 0 tn0 tn1 tn2 tn4 tn8 lineon lineon lineon lineon vdd vdd vcp vcn ota
+xota1 out1p out1n in1p in1n vdd vss1 tn0 tn1 tn2 tn4 tn8 lineon lineon lineon lineon vdd vdd vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota
+xota2 out2p out2n incm incm vdd 0 tn0 tn1 tn2 tn4 tn8 lineon lineon lineon lineon vdd vdd vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota
+xota3 out3p out3n incm incm vdd 0 tn0 tn1 tn2 tn4 tn8 lineon lineon lineon lineon vdd vdd vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota
 vin1p in1p 0 dc 1.0 ac 0
 vin1n in1n 0 dc 1.0 ac 0
 vincm incm 0 1.0
@@ -52,6 +53,7 @@ vnegsource negsource 0 0.5
 
 * cascode line of the OTAs
 xcasbias vcn vref tn0 vdd 0 casbias
+xcasswitch vdd 0 trim0 trim1 trim2 trim3 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 casswitch
 
 * MIM standing for the rest of the filter: the other eleven OTAs, the cmfb
 * and load-bias references and the negr tails, at the gate capacitance the

@@ -22,20 +22,21 @@ vtrim3 trim3 0 0
 xbias vdd 0 vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng bias
 xloads vdd 0 vref tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
 xcasbias vcn vref tn0 vdd 0 casbias
+xcasswitch vdd 0 trim0 trim1 trim2 trim3 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 casswitch
 xclampbias vnf vref tn0 vdd 0 clampbias
 
 * node 2: its OTA, negr unit, C2 array, the inputs of the next two OTAs
 xcm2 a2 b2 vref lcx2 vdd 0 tn0 vcp cmfb notas=1
 vbreak2 lcy2 lcx2 dc 0 ac 1
-xota2 a2 b2 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy2 vcp vcn ota_merged
+xota2 a2 b2 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy2 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xneg2 a2 b2 vng 0 negr
 xclamp2 a2 b2 vnf vdd 0 clamp
 xcf2p a2 b2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcf2n b2 a2 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xcg2p a2 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcg2n b2 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xnext2 h2p h2n a2 b2 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lch vcp vcn ota_merged
-xfeed2 h2p h2n b2 a2 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lch vcp vcn ota_merged
+xnext2 h2p h2n a2 b2 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lch vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xfeed2 h2p h2n b2 a2 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lch vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 vh2p h2p 0 1.0
 vh2n h2n 0 1.0
 vlch lch 0 0.7
@@ -43,12 +44,12 @@ vlch lch 0 0.7
 * node 1: six OTA outputs (the self feedback diode-connected), six negr units, attenuator
 xcm1 a1 b1 vref lcx1 vdd 0 tn0 vcp cmfb notas=6
 vbreak1 lcy1 lcx1 dc 0 ac 1
-xin1 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn ota_merged
-xfb1 a1 b1 b1 a1 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn ota_merged scale=0.9848
-xfb2 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn ota_merged
-xfb3 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn ota_merged
-xfb4 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn ota_merged
-xfb5 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn ota_merged
+xin1 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xfb1 a1 b1 b1 a1 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged scale=0.9848
+xfb2 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xfb3 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xfb4 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xfb5 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xneg1a a1 b1 vng 0 negr
 xneg1b a1 b1 vng 0 negr
 xneg1c a1 b1 vng 0 negr
@@ -61,18 +62,18 @@ xcf1n b1 a1 sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xcg1p a1 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcg1n b1 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xatten a1 b1 att1 att2 0 atten
-xnext1 h1p h1n a1 b1 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lch vcp vcn ota_merged
-xalpha1 h1p h1n att1 att2 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lch vcp vcn ota_merged
+xnext1 h1p h1n a1 b1 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lch vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xalpha1 h1p h1n att1 att2 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lch vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 vh1p h1p 0 1.0
 vh1n h1n 0 1.0
 
 * output: load OTA diode-connected, the three weighted OTAs, 1 pF a side
 xcmo ao bo vref lcxo vdd 0 tn0 vcp cmfb notas=3.11
 vbreako lcyo lcxo dc 0 ac 1
-xloado ao bo bo ao vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp vcn ota_merged
-xa1o ao bo cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp vcn ota_merged
-xa3o ao bo cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp vcn ota_a3
-xa5o ao bo cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp vcn ota_merged
+xloado ao bo bo ao vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xa1o ao bo cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xa3o ao bo cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_a3
+xa5o ao bo cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 cloadp ao 0 1p
 cloadn bo 0 1p
 

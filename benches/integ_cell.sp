@@ -16,13 +16,14 @@ vtrim3 trim3 0 0
 xbias vdd 0 vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng bias
 xloads vdd 0 vref tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
 xcasbias vcn vref tn0 vdd 0 casbias
+xcasswitch vdd 0 trim0 trim1 trim2 trim3 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 casswitch
 xclampbias vnf vref tn0 vdd 0 clampbias
 
 * inputs at the 1.0 V common mode, 1 V differential for AC
 vinp inp 0 dc 1.0 ac 0.5
 vinn inn 0 dc 1.0 ac -0.5
 
-xcell outp outn inp inn vdd 0 vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc tn0 vnf integ
+xcell outp outn inp inn vdd 0 vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc tn0 vnf integ
 
 * the load opens for the first operating point, so its sources can then be set
 * to the level the cell's common-mode loop holds on its own

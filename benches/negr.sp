@@ -24,6 +24,7 @@ vtest test 0 0
 xbias vdd 0 vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng bias
 xloads vdd 0 vref tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
 xcasbias vcn vref tn0 vdd 0 casbias
+xcasswitch vdd 0 trim0 trim1 trim2 trim3 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 casswitch
 xclampbias vnf vref tn0 vdd 0 clampbias
 
 * Each node is built from the cells of its integrator so that its negr units
@@ -32,12 +33,12 @@ xclampbias vnf vref tn0 vdd 0 clampbias
 * their operating point. Its 1 MOhm, 1 F filter leaves the loop open at 1 kHz.
 
 * node 1: input OTA, five feedback OTAs, attenuator and six negr units
-xin1 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota_merged
-xfb1 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota_merged scale=0.9848
-xfb2 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota_merged
-xfb3 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota_merged
-xfb4 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota_merged
-xfb5 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota_merged
+xin1 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xfb1 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged scale=0.9848
+xfb2 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xfb3 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xfb4 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xfb5 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xcm1 a1 b1 vref lc1 vdd 0 tn0 vcp cmfb notas=6
 xclamp1 a1 b1 vnf vdd 0 clamp
 xatten a1 b1 att1 att2 0 atten
@@ -57,7 +58,7 @@ einp1 i1p cm f1 0 0.5
 einn1 i1n cm f1 0 -0.5
 
 * node 2: one OTA and one negr unit
-xota2 a2 b2 i2p i2n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc2 vcp vcn ota_merged
+xota2 a2 b2 i2p i2n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc2 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xcm2 a2 b2 vref lc2 vdd 0 tn0 vcp cmfb notas=1
 xclamp2 a2 b2 vnf vdd 0 clamp
 vm2p a2 u2p 0
@@ -74,8 +75,8 @@ einn2 i2n cm f2 0 -0.5
 * The network's boost pair, loss doublet and kick sit on a node of their own
 * held at the common mode, because in test mode they make node 4 oscillate on
 * purpose. Only the line steering acts on the measured node.
-xota4 a4 b4 i4p i4n vdd 0 ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nlc4 vcp nvcn ota_merged
-xtest4 a4 b4 i4p i4n vdd 0 ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tlc4 tvcp tvcn ota_merged
+xota4 a4 b4 i4p i4n vdd 0 ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nlc4 vcp nvcn vcp1 vcp2 vcp4 vcp8 nvcn1 nvcn2 nvcn4 nvcn8 ota_merged
+xtest4 a4 b4 i4p i4n vdd 0 ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tlc4 tvcp tvcn tvcp1 tvcp2 tvcp4 tvcp8 tvcn1 tvcn2 tvcn4 tvcn8 ota_merged
 xcm4 a4 b4 vref lc4 vdd 0 tn0 vcp cmfb notas=2
 xclamp4 a4 b4 vnf vdd 0 clamp
 vm4p a4 u4p 0
@@ -83,7 +84,8 @@ vm4n b4 u4n 0
 xneg4 u4p u4n nvng 0 negr
 xneg4t u4p u4n tvng 0 negr
 xtestsw vdd 0 test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng boostp boostn cm cm
-+ ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc vcn nvcn tvcn lc4 nlc4 tlc4 vcp tvcp testsw
++ ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc vcn nvcn tvcn lc4 nlc4 tlc4 vcp tvcp
++ vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 nvcn1 nvcn2 nvcn4 nvcn8 tvcn1 tvcn2 tvcn4 tvcn8 tvcp1 tvcp2 tvcp4 tvcp8 testsw
 vboostp boostp 0 1.0
 vboostn boostn 0 1.0
 itest4 b4 a4 dc 0 ac 1u

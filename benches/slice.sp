@@ -17,9 +17,10 @@ vtrim3 trim3 0 0
 xbias vdd 0 vref trim0 trim1 trim2 trim3 tn0 tn1 tn2 tn4 tn8 vcp vng bias
 xloads vdd 0 vref tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
 xcasbias vcn vref tn0 vdd 0 casbias
+xcasswitch vdd 0 trim0 trim1 trim2 trim3 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 casswitch
 
 * OTA with its outputs held at 1.0 V, for G and the output noise current
-xheld heldp heldn inp inn vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcheld vcp vcn ota
+xheld heldp heldn inp inn vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcheld vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota
 xcmheld heldp heldn vref lcheld vdd 0 tn0 vcp cmfb notas=1
 vinp inp 0 dc {vincm + peak} ac 0.5
 vinn inn 0 dc {vincm - peak} ac -0.5
@@ -29,7 +30,7 @@ hnoise noiseout 0 poly(2) vheldp vheldn 0 0.5 -0.5
 
 * the same OTA on a free node with its cmfb, inputs at vref, for the node's
 * own output conductance and the operating point
-xfree freep freen vref vref vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcfree vcp vcn ota
+xfree freep freen vref vref vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcfree vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota
 xcmfree freep freen vref lcfree vdd 0 tn0 vcp cmfb notas=1
 itest freep freen dc 0 ac 1u
 

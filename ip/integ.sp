@@ -4,21 +4,21 @@
 .include cmfb.sp
 .include clamp.sp
 
-.subckt integ outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc tcm vnf notas=1
-xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc vcp vcn ota
+.subckt integ outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc tcm vnf notas=1
+xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota
 xbody outp outn vdd vss vref vng lc tcm vcp vnf integ_body notas={notas}
 .ends integ
 
 * The drawn variants for the nodes whose cmfb serves more than one OTA
-.subckt integ_n1 outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc tcm vnf
-xcell outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc tcm vnf integ notas=6
+.subckt integ_n1 outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc tcm vnf
+xcell outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc tcm vnf integ notas=6
 .ends integ_n1
 
-.subckt integ_n4 outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc share tcm vnf
+.subckt integ_n4 outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc share tcm vnf
 * The OTA's common-mode share leaves the cell on its own port, so the test network
 * can hold it off in test mode while the cmfb's line drives the test OTA's share.
 * With its tails off, a share left on lc would only push current into the node.
-xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 share vcp vcn ota
+xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 share vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota
 xbody outp outn vdd vss vref vng lc tcm vcp vnf integ_body notas=2
 .ends integ_n4
 
@@ -61,12 +61,12 @@ xcgroundn outn vss sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 * merged into one device. A run of the whole filter on the slice-by-slice cells
 * takes about six times as long; the two forms' G agree within 0.11% over the
 * corners. Put back, the filter takes the drawn cells above.
-.subckt integ_merged outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc tcm vnf notas=1
-xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc vcp vcn ota_merged
+.subckt integ_merged outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc tcm vnf notas=1
+xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xbody outp outn vdd vss vref vng lc tcm vcp vnf integ_body notas={notas}
 .ends integ_merged
 
-.subckt integ_n4_merged outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc share tcm vnf
-xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 share vcp vcn ota_merged
+.subckt integ_n4_merged outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc share tcm vnf
+xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 share vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xbody outp outn vdd vss vref vng lc tcm vcp vnf integ_body notas=2
 .ends integ_n4_merged

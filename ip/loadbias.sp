@@ -37,3 +37,16 @@ xpassn line on master vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xpassp line onb master vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpull line on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends loadswitch
+
+* Cascode lines of the trim groups: each follows vcp or vcn while its group is on
+* and holds that group's cascodes off at the rail while it is off
+.subckt casswitch vdd vss trim0 trim1 trim2 trim3 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8
+xvcp1 vdd vss trim0 vcp vcp1 loadswitch
+xvcp2 vdd vss trim1 vcp vcp2 loadswitch
+xvcp4 vdd vss trim2 vcp vcp4 loadswitch
+xvcp8 vdd vss trim3 vcp vcp8 loadswitch
+xvcn1 vdd vss trim0 vcn vcn1 bias_trim
+xvcn2 vdd vss trim1 vcn vcn2 bias_trim
+xvcn4 vdd vss trim2 vcn vcn4 bias_trim
+xvcn8 vdd vss trim3 vcn vcn8 bias_trim
+.ends casswitch

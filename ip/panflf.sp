@@ -17,16 +17,17 @@ xloads vdd vss vref tn0 vcp trim0 trim1 trim2 trim3 lp0 lp1 lp2 lp4 lp8 loadbias
 xcasbias vcn vref tn0 vdd vss casbias
 xclampbias vnf vref tn0 vdd vss clampbias
 xtrimsel vdd vss trim0 trim1 trim2 trim3 sel1 sel2 sel4 sel8 trimsel
+xcasswitch vdd vss trim0 trim1 trim2 trim3 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 casswitch
 
 * node 1: input OTA, leader feedback from all five nodes
-xint1 n1p n1n vinp vinn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc1 tn0 vnf integ_merged notas=6
+xint1 n1p n1n vinp vinn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc1 tn0 vnf integ_merged notas=6
 * the self feedback is 1.6% short of G, because the node already loses that much
 * through its six OTA outputs and the attenuator
-xfb1 n1p n1n n1n n1p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota_merged scale=0.9848
-xfb2 n1p n1n n2n n2p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota_merged
-xfb3 n1p n1n n3n n3p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota_merged
-xfb4 n1p n1n n4n n4p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota_merged
-xfb5 n1p n1n n5n n5p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn ota_merged
+xfb1 n1p n1n n1n n1p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged scale=0.9848
+xfb2 n1p n1n n2n n2p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xfb3 n1p n1n n3n n3p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xfb4 n1p n1n n4n n4p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xfb5 n1p n1n n5n n5p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xneg1b n1p n1n vng vss negr
 xneg1c n1p n1n vng vss negr
 xneg1d n1p n1n vng vss negr
@@ -40,9 +41,9 @@ xc1n2 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc1ntrim n1n n1p sky130_fd_pr__cap_mim_m3_1 w=6.810 l=6.810
 
 * nodes 2 to 5
-xint2 n2p n2n n1p n1n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc2 tn0 vnf integ_merged notas=1
+xint2 n2p n2n n1p n1n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc2 tn0 vnf integ_merged notas=1
 
-xint3 n3p n3n n2p n2n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc3 tn0 vnf integ_merged notas=1
+xint3 n3p n3n n2p n2n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc3 tn0 vnf integ_merged notas=1
 xc3p1 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3p2 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3p3 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
@@ -67,8 +68,8 @@ xtcap3 n3p n3n sel1 sel2 sel4 sel8 vss trimcap fingers=1.5
 
 * node 4 takes its lines through the test-mode network, which swaps its
 * input OTA for the test OTA cross-wired from node 5
-xint4 n4p n4n n3p n3n vdd vss vref ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 vcp nvcn nvng lc4 nlc4 tn0 vnf integ_n4_merged
-xtest4 n4p n4n n5n n5p vdd vss ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tlc4 tvcp tvcn ota_merged
+xint4 n4p n4n n3p n3n vdd vss vref ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 vcp nvcn vcp1 vcp2 vcp4 vcp8 nvcn1 nvcn2 nvcn4 nvcn8 nvng lc4 nlc4 tn0 vnf integ_n4_merged
+xtest4 n4p n4n n5n n5p vdd vss ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tlc4 tvcp tvcn tvcp1 tvcp2 tvcp4 tvcp8 tvcn1 tvcn2 tvcn4 tvcn8 ota_merged
 xneg4t n4p n4n tvng vss negr
 xc4p1 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4p2 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
@@ -97,9 +98,10 @@ xc4ntrim n4n n4p sky130_fd_pr__cap_mim_m3_1 w=4.977 l=4.977
 xtcap4 n4p n4n sel1 sel2 sel4 sel8 vss trimcap fingers=1.81
 xtestsw vdd vss test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng n4p n4n n5p n5n
 + ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc
-+ vcn nvcn tvcn lc4 nlc4 tlc4 vcp tvcp testsw
++ vcn nvcn tvcn lc4 nlc4 tlc4 vcp tvcp
++ vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 nvcn1 nvcn2 nvcn4 nvcn8 tvcn1 tvcn2 tvcn4 tvcn8 tvcp1 tvcp2 tvcp4 tvcp8 testsw
 
-xint5 n5p n5n n4p n4n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vng lc5 tn0 vnf integ_merged notas=1
+xint5 n5p n5n n4p n4n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc5 tn0 vnf integ_merged notas=1
 xc5p1 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5p2 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5p3 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
@@ -172,10 +174,10 @@ xtcap5 n5p n5n sel1 sel2 sel4 sel8 vss trimcap fingers=5.1
 
 * output: alpha1 through the attenuator, alpha3, alpha5, into a diode-connected load OTA
 xatten n1p n1n a1p a1n vss atten
-xa1 voutp voutn a1p a1n vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lco vcp vcn ota_merged
-xa3 voutp voutn n3p n3n vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lco vcp vcn ota_a3
-xa5 voutp voutn n5p n5n vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lco vcp vcn ota_merged
-xload voutp voutn voutn voutp vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lco vcp vcn ota_merged
+xa1 voutp voutn a1p a1n vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lco vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xa3 voutp voutn n3p n3n vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lco vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_a3
+xa5 voutp voutn n5p n5n vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lco vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xload voutp voutn voutn voutp vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lco vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xcmo voutp voutn vref lco vdd vss tn0 vcp cmfb notas=3.11
 
 * estimated wire loads, 10 fF a side on each signal node

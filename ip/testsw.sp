@@ -21,9 +21,17 @@ xtestp tested onb line vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 xtestoff tested on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends testsw_load
 
+* One PMOS cascode line of the test OTA: passed in test mode, held at vdd otherwise
+.subckt testsw_cascp line tested vdd vss on onb
+xtestp tested onb line vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtestn tested on line vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtestoff tested on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends testsw_cascp
+
 .subckt testsw vdd vss test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng v4p v4n v5p v5n
 + ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng
 + ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc vcn nvcn tvcn lc nlc tlc vcp tvcp
++ vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 nvcn1 nvcn2 nvcn4 nvcn8 tvcn1 tvcn2 tvcn4 tvcn8 tvcp1 tvcp2 tvcp4 tvcp8
 
 * mode inverters
 xtestbp testb test vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -67,6 +75,16 @@ xvcnoff tvcn testb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xvcpp tvcp testb vcp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcpn tvcp testi vcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvcpoff tvcp testi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascode lines of the trim groups, steered as the base lines above
+xvcn1 vcn1 nvcn1 tvcn1 vdd vss testi testb testsw_tail
+xvcn2 vcn2 nvcn2 tvcn2 vdd vss testi testb testsw_tail
+xvcn4 vcn4 nvcn4 tvcn4 vdd vss testi testb testsw_tail
+xvcn8 vcn8 nvcn8 tvcn8 vdd vss testi testb testsw_tail
+xvcp1 vcp1 tvcp1 vdd vss testi testb testsw_cascp
+xvcp2 vcp2 tvcp2 vdd vss testi testb testsw_cascp
+xvcp4 vcp4 tvcp4 vdd vss testi testb testsw_cascp
+xvcp8 vcp8 tvcp8 vdd vss testi testb testsw_cascp
 
 * kick delay
 * The 0.42/1 PMOS on tlp0 takes the 0.1 pF delay capacitor to the inverter
