@@ -23,7 +23,7 @@ xcasswitch vdd vss trim0 trim1 trim2 trim3 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2
 xint1 n1p n1n vinp vinn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc1 tn0 vnf integ_merged notas=6
 * the self feedback is 1.6% short of G, because the node already loses that much
 * through its six OTA outputs and the attenuator
-xfb1 n1p n1n n1n n1p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged scale=0.9848
+xfb1 n1p n1n n1n n1p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged scale=0.9908
 xfb2 n1p n1n n2n n2p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xfb3 n1p n1n n3n n3p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xfb4 n1p n1n n4n n4p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
@@ -35,10 +35,11 @@ xneg1e n1p n1n vng vss negr
 xneg1f n1p n1n vng vss negr
 xc1p1 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc1p2 n1p n1n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc1ptrim n1p n1n sky130_fd_pr__cap_mim_m3_1 w=6.810 l=6.810
+xc1ptrim n1p n1n sky130_fd_pr__cap_mim_m3_1 w=3.94 l=3.94
 xc1n1 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc1n2 n1n n1p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc1ntrim n1n n1p sky130_fd_pr__cap_mim_m3_1 w=6.810 l=6.810
+xc1ntrim n1n n1p sky130_fd_pr__cap_mim_m3_1 w=3.94 l=3.94
+xtcap1 n1p n1n trim0 trim1 trim2 trim3 vss trimcap fingers=0.94 base=18
 
 * nodes 2 to 5
 xint2 n2p n2n n1p n1n vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc2 tn0 vnf integ_merged notas=1
@@ -53,7 +54,7 @@ xc3p6 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3p7 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3p8 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3p9 n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc3ptrim n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.177 l=9.177
+xc3ptrim n3p n3n sky130_fd_pr__cap_mim_m3_1 w=9.71 l=9.71
 xc3n1 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3n2 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3n3 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
@@ -63,8 +64,8 @@ xc3n6 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3n7 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3n8 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc3n9 n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc3ntrim n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.177 l=9.177
-xtcap3 n3p n3n sel1 sel2 sel4 sel8 vss trimcap fingers=1.5
+xc3ntrim n3n n3p sky130_fd_pr__cap_mim_m3_1 w=9.71 l=9.71
+xtcap3 n3p n3n trim0 trim1 trim2 trim3 vss trimcap fingers=1.82 base=32
 
 * node 4 takes its lines through the test-mode network, which swaps its
 * input OTA for the test OTA cross-wired from node 5
@@ -82,7 +83,7 @@ xc4p8 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4p9 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4p10 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4p11 n4p n4n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc4ptrim n4p n4n sky130_fd_pr__cap_mim_m3_1 w=4.977 l=4.977
+xc4ptrim n4p n4n sky130_fd_pr__cap_mim_m3_1 w=3.93 l=3.93
 xc4n1 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4n2 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4n3 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
@@ -94,8 +95,8 @@ xc4n8 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4n9 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4n10 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc4n11 n4n n4p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc4ntrim n4n n4p sky130_fd_pr__cap_mim_m3_1 w=4.977 l=4.977
-xtcap4 n4p n4n sel1 sel2 sel4 sel8 vss trimcap fingers=1.81
+xc4ntrim n4n n4p sky130_fd_pr__cap_mim_m3_1 w=3.93 l=3.93
+xtcap4 n4p n4n trim0 trim1 trim2 trim3 vss trimcap fingers=2.24 base=32
 xtestsw vdd vss test tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vng n4p n4n n5p n5n
 + ntn0 ntn1 ntn2 ntn4 ntn8 nlp0 nlp1 nlp2 nlp4 nlp8 nvng ttn0 ttn1 ttn2 ttn4 ttn8 tlp0 tlp1 tlp2 tlp4 tlp8 tvng osc
 + vcn nvcn tvcn lc4 nlc4 tlc4 vcp tvcp
@@ -135,7 +136,8 @@ xc5p30 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5p31 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5p32 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5p33 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5ptrim n5p n5n sky130_fd_pr__cap_mim_m3_1 w=5.879 l=5.879
+xc5p34 n5p n5n sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5ptrim n5p n5n sky130_fd_pr__cap_mim_m3_1 w=3.81 l=3.81
 xc5n1 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5n2 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5n3 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
@@ -169,8 +171,9 @@ xc5n30 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5n31 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5n32 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 xc5n33 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
-xc5ntrim n5n n5p sky130_fd_pr__cap_mim_m3_1 w=5.879 l=5.879
-xtcap5 n5p n5n sel1 sel2 sel4 sel8 vss trimcap fingers=5.1
+xc5n34 n5n n5p sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+xc5ntrim n5n n5p sky130_fd_pr__cap_mim_m3_1 w=3.81 l=3.81
+xtcap5 n5p n5n trim0 trim1 trim2 trim3 vss trimcap fingers=6.47 base=27
 
 * output: alpha1 through the attenuator, alpha3, alpha5, into a diode-connected load OTA
 xatten n1p n1n a1p a1n vss atten
