@@ -157,14 +157,17 @@ xgamp tn0drive replican replicap vdd vss nbias bias_gamp
 * over. Running, it sits 0.3 V below threshold.
 xtn0start vdd replican tn0 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Cascode line: one slice side of current through a copy of the OTA cascode
-* over an LVT device in triode. Its W/L (1 / 1.2) puts the loads' VSD about
-* 0.1 V above vdsat at every corner. The copy is W 5 rather than W 3, which
-* gives the OTA cascodes 8 mV more at ss_hot with the outputs at 1.1 V and
-* takes 5 mV from the loads at ss_cold.
+* Cascode line. A copy of the OTA cascode hangs from a divider tap, so the
+* OTA cascodes' sources sit near the tap: 0.86 vdd less one slice side of
+* current times the divider's 23 kOhm. Both vdsats of the stack grow with that
+* current, which the G loop sets against a poly resistor, so the stack's
+* headroom stays split between the loads and the cascodes at every corner.
 xcassink vcp tn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xcasload casmid vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcascode vcp vcp casmid vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the OTA cascode's own size, so its VSG and body effect follow the OTA's
+xcascode vcp vcp caslevel vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 27 and 166 kOhm, 8.5 uA in the bottom leg at tt
+xcastop vdd caslevel vss sky130_fd_pr__res_high_po w=1 l=82
+xcasbottom caslevel vss vss sky130_fd_pr__res_high_po w=1 l=511
 
 * trim lines
 xtrim1 vdd vss trim0 tn0 tn1 bias_trim
