@@ -548,7 +548,8 @@ def slice_resistor(entry, share=1.0):
 
 
 PORTS = ["outp", "outn", "inp", "inn", "vdd", "vss", "vref", "tn0", "tn1", "tn2", "tn4", "tn8",
-         "lp0", "lp1", "lp2", "lp4", "lp8", "vcp", "vcn", "vng", "lc", "tcm", "vnf"]
+         "lp0", "lp1", "lp2", "lp4", "lp8", "vcp", "vcn", "vcp1", "vcp2", "vcp4", "vcp8",
+         "vcn1", "vcn2", "vcn4", "vcn8", "vng", "lc", "tcm", "vnf"]
 
 # one half of the row of slices, mirrored into the other half about the
 # cell's axis; the one-slice group sits alone on the axis
@@ -574,6 +575,12 @@ def fingers(canvas, x, size, first, second, gate, kind, reverse=False):
     if reverse:
         columns.reverse()
     return strip(canvas, x, 0, snap(width / count), length, columns, [gate] * count, kind)
+
+
+def cascode_lines(group):
+    """The NMOS and PMOS cascode gate lines of a group's slices."""
+    suffix = "" if group == BASE else group
+    return "vcn" + suffix, "vcp" + suffix
 
 
 def side_nets(group, column):
@@ -616,6 +623,7 @@ def ota_slice(bands, x, group, column, mirrored):
     a, b = side_nets(group, column)
     left, right = (b, a) if mirrored else (a, b)
     centre = "mid@%d" % column
+    vcn, vcp = cascode_lines(group)
 
     # centre-fed tail
     size = SLICE["tail"]
@@ -641,13 +649,13 @@ def ota_slice(bands, x, group, column, mirrored):
 
     # NMOS cascodes
     device_pair(bands["ncascodes"], x, SLICE["ncascode"],
-                ((left["drain"], "down"), (left["out"], "down"), "vcn"),
-                ((right["drain"], "down"), (right["out"], "down"), "vcn"), KIND["ncascode"])
+                ((left["drain"], "down"), (left["out"], "down"), vcn),
+                ((right["drain"], "down"), (right["out"], "down"), vcn), KIND["ncascode"])
 
     # PMOS cascodes
     device_pair(bands["pcascodes"], x, SLICE["pcascode"],
-                ((left["upper"], "up"), (left["out"], "down"), "vcp"),
-                ((right["upper"], "up"), (right["out"], "down"), "vcp"), KIND["pcascode"])
+                ((left["upper"], "up"), (left["out"], "down"), vcp),
+                ((right["upper"], "up"), (right["out"], "down"), vcp), KIND["pcascode"])
 
     # degenerated loads, narrower by the load share in the base group
     width, length, count = SLICE["load"]
@@ -692,8 +700,8 @@ OTA_TRACKS = [
     ["vss", "source"],
     ["vss", "inp", "inn", "vdd", "source"],
     ["vss", "inp", "inn", "vdd", "drain", "outp", "outn"],
-    ["vcn", "vss", "outn", "outp", "vdd"],
-    ["vcp", "cps", "cns", "vdd", "upper"],
+    ["vcn", "vcn8", "vcn4", "vcn2", "vcn1", "vss", "outn", "outp", "vdd"],
+    ["vcp", "vcp8", "vcp4", "vcp2", "vcp1", "cps", "cns", "vdd", "upper"],
     ["lp0", "lp8", "lp4", "lp2", "lp1", "lc", "share", "vdd", "vss", "load_source"],
 ]
 OTA_SHIELDS = ["vss", "vdd"]
@@ -917,9 +925,13 @@ def draw(path, name="integ", notas=1):
 
     # outputs' and inputs' columns between quiet ones, tcm and vref at the ends, and
     # the clamp gates' columns apart, over the clamp
+    #
+    # hp and hn sit among the trim groups' cascode columns, with as many of those
+    # on either side, so that the wider spine leaves them where they were. Every
+    # um of hp and hn track adds output conductance.
     finish(canvas, [base, middle, array], (PORTS + ["share"]) if split else PORTS, axis,
            first=["tcm", "inp", "vss", "outp", "outn", "vdd", "inn", "vref"],
-           before={"lc": "share", "hp": "lp0", "hn": "lp8"})
+           before={"lc": "share", "hp": "vcp8", "hn": "vcp4"})
     canvas.library.write_gds(path)
     (x0, y0), (x1, y1) = canvas.bbox()
     print("%s %.2f x %.2f um" % (name, x1 - x0, y1 - y0))

@@ -119,19 +119,19 @@ SIGNOFF PASS, and the planted fault is caught by LVS.
 
 | Item | integ | integ_n1 | integ_n4 |
 |---|---|---|---|
-| Size | 218.6 by 276.3 um | 228.3 by 276.3 um | 220.5 by 276.3 um |
+| Size | 218.6 by 280.3 um | 228.3 by 280.3 um | 220.5 by 280.3 um |
 | Magic and KLayout DRC | clean | clean | clean |
-| LVS | matched, 23 ports | matched | matched |
-| Wiring capacitance | 2,375 fF | 2,501 fF | 2,396 fF |
+| LVS | matched, 31 ports | matched | matched |
+| Wiring capacitance | 2,485 fF | 2,609 fF | 2,505 fF |
 
 The integ_cell bench, from `signoff sim signoff/integ.toml integ_cell --corner C`:
 
 | Corner | g_us, extracted | Output level, extracted |
 |---|---|---|
-| tt | 324.1 | 1.014 V |
-| ss_hot | 278.9 | 1.023 V |
+| tt | 324.3 | 1.014 V |
+| ss_hot | 279.0 | 1.023 V |
 | ss_cold | 295.9 | 1.007 V |
-| ff_cold | 383.3 | 1.006 V |
+| ff_cold | 383.4 | 1.006 V |
 
 The output level sits within 23 mV of the bench's 1.0 V vref at every corner. It was
 within 16 mV before the two-finger tails, and 29 to 99 mV low before the error pair's
@@ -145,20 +145,24 @@ counted.
 
 | Port | Total | To vss and vdd | Port | Total | To vss and vdd |
 |---|---|---|---|---|---|
-| outp | 345.8 | 138.1 | outn | 337.4 | 137.2 |
-| inp | 114.4 | 51.5 | inn | 129.2 | 64.7 |
-| tn0 | 83.4 | 41.5 | lp0 | 57.0 | 18.5 |
-| tn1 | 5.6 | 3.1 | lp1 | 4.0 | 1.0 |
-| tn2 | 24.9 | 9.8 | lp2 | 22.6 | 3.1 |
-| tn4 | 44.6 | 12.4 | lp4 | 38.3 | 5.0 |
-| tn8 | 66.3 | 21.2 | lp8 | 52.1 | 8.1 |
-| vcp | 109.8 | 30.3 | vcn | 41.0 | 35.0 |
-| lc | 62.1 | 36.8 | vng | 17.6 | 13.5 |
-| tcm | 18.9 | 10.0 | vnf | 28.5 | 14.5 |
-| vref | 3.4 | 2.5 | | | |
+| outp | 345.6 | 138.4 | outn | 337.0 | 137.0 |
+| inp | 115.0 | 52.1 | inn | 129.2 | 64.7 |
+| tn0 | 83.5 | 41.5 | lp0 | 57.0 | 18.6 |
+| tn1 | 6.3 | 3.4 | lp1 | 4.7 | 1.1 |
+| tn2 | 25.0 | 9.7 | lp2 | 22.7 | 3.1 |
+| tn4 | 44.6 | 12.5 | lp4 | 38.3 | 5.0 |
+| tn8 | 66.2 | 21.1 | lp8 | 52.1 | 8.1 |
+| vcp | 81.9 | 25.4 | vcn | 34.5 | 11.7 |
+| vcp1 | 3.8 | 0.7 | vcn1 | 2.1 | 1.2 |
+| vcp2 | 22.8 | 2.4 | vcn2 | 18.2 | 7.3 |
+| vcp4 | 38.7 | 3.7 | vcn4 | 30.8 | 5.5 |
+| vcp8 | 53.0 | 5.7 | vcn8 | 39.6 | 6.2 |
+| lc | 62.3 | 38.0 | vng | 18.3 | 13.4 |
+| tcm | 18.6 | 10.2 | vnf | 28.9 | 14.4 |
+| vref | 3.6 | 3.0 | | | |
 
 The capacitance between the outputs (143.3 fF) adds to C2. The outputs differ by
-8.4 fF (2.5%) and the inputs by 14.8 fF (12%), most of it to the supplies, against
+8.6 fF (2.5%) and the inputs by 14.2 fF (12%), most of it to the supplies, against
 5.8 and 1.6 fF with the group-wide nets. The variants' inputs are within 0.1 fF of
 integ's, and their outputs within 1.3 fF (integ_n4) and 8 fF (integ_n1, whose wider
 cmfb rows lengthen the output tracks).
