@@ -228,7 +228,8 @@ pass on the revised plan by hand. Its cases, with what the second cut does:
        and 1.05 V input common mode.
      - breaks THD and headroom
      - The cascode gate comes from ip/casbias.sp, a pair replica on vref plus a
-       res_high_po drop, so the pair's drain follows its sources. THD reads -38.5 dB at the worst corner (ss_cold) with the input common mode at 1.0 V.
+       threshold step (a regular diode up, an LVT follower down), so the pair's
+       drain follows its sources. THD reads -38.5 dB at the worst corner (ss_cold) with the input common mode at 1.0 V.
      - The project row ``thd_input_cm`` (0.95 and 1.05 V at every corner);
        ``slice`` prints the margins.
    * - 28

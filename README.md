@@ -86,7 +86,7 @@ The project's own rows, from the same run:
 ![Integrator cell](doc/integ_layout.png)
 
 The cell is drawn by `layout/integ.py` (gdstk) in three variants, integ, integ_n1
-(node 1, whose cmfb serves six OTAs) and integ_n4 (node 4), each about 220 by 315 um.
+(node 1, whose cmfb serves six OTAs) and integ_n4 (node 4), each about 220 by 280 um.
 The OTA's 31 slices sit in one row with the 16, 8 and 4 slice groups in mirrored
 common centroid, the negr and the cmfb are mirrored about the cell's axis, and the
 C2 array is a common-centroid core of 9.53 um cap_mim_m3_1 units with trim and

@@ -10,4 +10,4 @@ The slice bench at the same crossing and commit reads a tail current of 16 to 18
 
 ## Fix
 
-Not done. The cascode lines need to track the loads' vdsat over current and temperature, not a fixed triode drop. The case stays under crossing-passives in the pending list. The slice bench was not rerun at the crossings after the tail headroom change.
+The PMOS line now hangs from a supply divider tap (vcp-stack-split.md), and the NMOS line takes a threshold step instead of an I R drop (vcn-threshold-step.md). The crossings with low or high passives at ss and ff stay under crossing-passives in the pending list; the slice bench was not rerun at those crossings after the two changes.

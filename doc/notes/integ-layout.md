@@ -99,9 +99,9 @@ top plate net, so the rows from the bottom read AAGA, BBHB, BQBB and APAA.
 | Part | Units | Unit size | Schematic |
 |---|---|---|---|
 | Floating, top outp (A) | 6 | 9.53 um | xcfloatp1 to xcfloatp6 |
-| Floating trim, top outp (P) | 1 | 3.772 um | xcfloatptrim |
+| Floating trim, top outp (P) | 1 | 4.465 um | xcfloatptrim |
 | Floating, top outn (B) | 6 | 9.53 um | xcfloatn1 to xcfloatn6 |
-| Floating trim, top outn (Q) | 1 | 3.772 um | xcfloatntrim |
+| Floating trim, top outn (Q) | 1 | 4.465 um | xcfloatntrim |
 | Grounded, top outp (G) | 1 | 9.53 um | xcgroundp |
 | Grounded, top outn (H) | 1 | 9.53 um | xcgroundn |
 
