@@ -250,3 +250,8 @@ pass on the revised plan by hand. Its cases, with what the second cut does:
        leaks 5 to 10 nS at the quiescent point, under 0.0001 G against the 0.002 G
        budget.
      - ``overload_recovery``; ``ac`` at ss_hot.
+   * - 30
+     - At 85 C and 1.9 V NMOS cascodes sat up to 75 mV in triode.
+     - breaks ripple at hot crossings
+     - vcn takes a threshold step instead of an I R drop; node 1's drift stays listed.
+     - ``slice``; signoff/ranges.toml.

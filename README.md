@@ -32,35 +32,32 @@ side's source cancel the pair's gate-capacitance lag at every corner.
 
 ## Results
 
-The figures are from the CI run of commit cc5999b (`.ci/run` on a clean clone with an
-empty HOME), with every integrator cell simulated as its merged schematic twin
-(integ_merged in ip/integ.sp). The drawn cells pass DRC and LVS and are extracted by
-`signoff run signoff/integ.toml` (SIGNOFF PASS in the same run), but the filter rows do
-not run on them yet, so no figure here is from an extracted layout. That run ended
-SIGNOFF FAIL: the negr and cmfb benches, still built from slice-by-slice OTAs, were
-stopped for memory, and ss_hot at 1.9 V and at 0.95 V input common mode gave no value
-(a second operating point of the bias lines, doc/notes/bias-second-state.md). The
-benches now use merged OTAs (commit f4b11d6), which was not run through the whole CI.
-Rows that miss are listed in `signoff/pending`. The worst value is over tt, ss_hot,
-ss_cold and ff_cold unless the row names fewer, each filter row at its corner's best
-trim code.
+The figures are from `make test` on a clean clone of commit dec38bd, which runs
+`signoff run` on signoff/integ.toml, signoff/panflf.toml and signoff/ranges.toml,
+with every integrator cell simulated as its merged schematic twin (integ_merged in
+ip/integ.sp). The drawn cells pass DRC and LVS and are extracted by
+`signoff run signoff/integ.toml` (SIGNOFF PASS in the same run), but the filter rows
+do not run on them yet, so no figure here is from an extracted layout. Rows that
+miss, or are not built, are listed in `signoff/pending`. The worst value is over tt,
+ss_hot, ss_cold and ff_cold unless the row names fewer, each filter row at its
+corner's best trim code.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| Passband ripple up to cutoff | at most 1.0 dB | 0.951 dB | ss_cold | schematic | met on the schematic; the row asks for extracted cells |
-| Stopband attenuation, 1.7 to 20 times cutoff | at least 40 dB | 47.8 dB | ff_cold | schematic | met |
-| Cutoff with the best trim code | 9.6 to 10.4 MHz | 9.89 to 10.22 MHz | ff_cold | schematic | met |
-| Output noise, 10 kHz to 10 MHz | at most 200 uV | 147.2 uV | ss_hot | schematic | met, short of the 180 uV aim |
+| Passband ripple up to cutoff | at most 1.0 dB | 0.947 dB | ss_cold | schematic | met at the locked corners on the schematic; the row asks for extracted cells, and at the crossings of the ranges it is missed (below) |
+| Stopband attenuation, 1.7 to 20 times cutoff | at least 40 dB | 45.8 dB | ff_cold | schematic | met |
+| Cutoff with the best trim code | 9.6 to 10.4 MHz | 9.86 to 10.20 MHz | ff_cold | schematic | met |
+| Output noise, 10 kHz to 10 MHz | at most 200 uV | 144.0 uV | ss_hot | schematic | met, short of the 180 uV aim |
 | THD, 400 mVpp at 2 MHz | at most -36 dB | -36.9 dB | ss_cold | schematic | met |
-| Supply rejection at 1 MHz, mismatch samples | at least 40 dB | 66.7 dB | tt | schematic | met |
-| Power at code 7 | at most 8 mW | 7.55 mW | tt | schematic | met, 0.05 mW over the plan's 7.5 mW |
-| 1 MHz gain from power-up | -1 to 1 dB | -0.22 dB | tt | schematic | met |
-| 30 MHz rejection from power-up | at least 40 dB | 51.0 dB | ss_cold | schematic | met |
-| Negative to output conductance | at most 0.95 | | | schematic | no value at tt (stopped for memory), pending |
-| Common-mode loop phase margin | at least 45 deg | | | schematic | no value (stopped for memory), pending |
-| Bias loop phase margin | at least 45 deg | 72.8 deg | ss_cold | schematic | met |
-| Start-up after a 1 us ramp | at most 10 us | 4.07 us | ss_hot | schematic | met |
-| Test-mode count against cutoff (stretch) | at most 2% | 1.30% | ff_cold | schematic | met |
+| Supply rejection at 1 MHz, mismatch samples | at least 40 dB | 63.5 dB | tt | schematic | met |
+| Power at code 7 | at most 8 mW | 7.58 mW | tt | schematic | met, 0.08 mW over the plan's 7.5 mW |
+| 1 MHz gain from power-up | -1 to 1 dB | -0.24 dB | tt | schematic | met |
+| 30 MHz rejection from power-up | at least 40 dB | 51.7 dB | ss_cold | schematic | met |
+| Negative to output conductance | at most 0.95 | 0.666 | ff_cold | schematic | met |
+| Common-mode loop phase margin | at least 45 deg | 65.1 deg | ff_cold | schematic | met as the cmfb bench reads it, with one injection point |
+| Bias loop phase margin | at least 45 deg | 72.9 deg | ss_cold | schematic | met |
+| Start-up after a 1 us ramp | at most 10 us | 3.62 us | ss_hot | schematic | met |
+| Test-mode count against cutoff (stretch) | at most 2% | 0.86% | ss_cold | schematic | met |
 | Dynamic range (stretch, model) | at least 60 dB | | | | model not built |
 | Model cutoff against transistors | at most 3% | | | | model not built, pending |
 | Counter bench, reset, slack, routing | | | | | counter not built, pending |
@@ -69,15 +66,16 @@ The project's own rows, from the same run:
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| Recovery 1 us after a burst of twice full scale | at most 5 mV | 0.24 mV | | met |
-| Ripple with the supply at 1.7 and 1.9 V | at most 1.0 dB | 0.95 dB | ss_cold | no value at ss_hot and 1.9 V, pending |
-| Ripple over 8 mismatch samples | at most 1.0 dB | 1.22 dB | tt, sample 7 | missed, pending |
-| THD with the input common mode at 0.95 and 1.05 V | at most -36 dB | | | no value at ss_hot and 0.95 V, pending |
-| Trim room at code 15 (slow corners) and code 0 (ff_cold) | at least 3% | 3.6% | ff_cold | met |
-| Negr ratio over 16 mismatch samples | at most 0.95 | | ff_cold | half the samples stopped for memory, pending |
-| Residual after a kick on every node | at most 1 mV | 9.2 uV | ss_cold | met |
-| Common-mode step settling | at most 1000 ns | | | no value (stopped for memory), pending |
-| Least tail, cascode or load margin, codes 0, 7, 15 | at least 50 mV | 61.2 mV | ss_hot, 0.95 V | met |
+| Recovery 1 us after a burst of twice full scale | at most 5 mV | 0.16 mV | ss_hot | met |
+| Ripple with the supply at 1.7 and 1.9 V | at most 1.0 dB | 1.19 dB | ss_cold, 1.9 V | missed, pending; 0.56 to 0.99 dB elsewhere |
+| Ripple over 8 mismatch samples | at most 1.0 dB | 0.90 dB | tt, sample 4 | met; the spread (stretch, 0.1 dB) reads 0.14 dB |
+| THD with the input common mode at 0.95 and 1.05 V | at most -36 dB | -36.7 dB | ss_cold, 1.05 V | met |
+| Trim room at code 15 (slow corners) and code 0 (ff_cold) | at least 3% | 4.5% | ss_hot | met |
+| Negr ratio over 16 mismatch samples | at most 0.95 | 0.704 | ff_cold, sample 9 | met |
+| Residual after a kick on every node | at most 1 mV | 11.6 uV | ss_cold | met |
+| Common-mode step settling | at most 1000 ns | 131.5 ns | ss_hot | met |
+| Least tail, cascode or load margin, codes 0, 7, 15 | at least 50 mV | 61.1 mV | ss_hot, 0.95 V | met |
+| Ripple at five crossings of the ranges (signoff/ranges.toml) | at most 1.0 dB | 1.34 dB | ff, 85 C, 1.7 V | missed, pending: 0.75 dB at tt, 85 C, 1.7 V, 1.19 dB at ss, -20 C, 1.9 V, no value at tt and ff, 85 C, 1.9 V (an unstable operating point of the bias loop, doc/notes/bias-second-state.md) |
 
 ![Response at typical](doc/response.png)
 

@@ -14,8 +14,10 @@ At code 14 the operating point lands on a second state of the bias lines. A scra
 | 14 | 0.816 | 0.193 | 0.064 | 0.266 | +79 to +576 |
 | 15 | 0.633 | 0.921 | 0.863 | 0.689 | +3 to +9 |
 
-In that state every tail and load runs far above its current, the cascode line sits near ground and the clamp line is off. A 1 us supply ramp at the same corner and code settles to the right state (tn0 0.633 V, vcp 0.919 V), so power-up does not reach it. Whether the state holds in a transient started from it, and so whether a supply disturbance could reach it, has not been checked.
+In that state every tail and load runs far above its current, the cascode line sits near ground and the clamp line is off. A 1 us supply ramp at the same corner and code settles to the right state (tn0 0.633 V, vcp 0.919 V), so power-up does not reach it.
+
+With the NMOS cascode line of vcn-threshold-step.md the solver finds the same kind of point at 85 C and 1.9 V: at tt (code 8) tn0 0.714 V and vcp 0.494 V, at ff with low passives (codes 8 and 9) tn0 0.78 to 0.80 V and vcp 0.25 to 0.29 V, with the G loop's replica outputs 90 mV apart, against tn0 0.633 to 0.639 V and vcp 0.987 to 1.018 V at codes 7 and 14. A 10 us transient started from the point at ff, code 8 ends at tn0 0.639 V and vcp 1.018 V, the normal state, so the point is not stable: the filter cannot stay there, but an ac analysis linearised about it reads a dead output (-37 dB at 100 kHz), and the best-code search then gives no value (scratch decks build/scratch/opcheck.sp and opstab.sp, not committed).
 
 ## Fix
 
-Not done. The ripple_supply row stays in the pending list with this reason. The likely fix is at the bias lines: a start-up path that cannot hold the high-current state, or a limit on the cascode line's sink.
+Not done. The rows whose runs give no value for this reason stay in the pending list. The likely fix is at the bias lines, a limit on the cascode line's sink so that the point does not exist, or at the benches, an operating point taken from a supply ramp.

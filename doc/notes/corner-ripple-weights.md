@@ -22,3 +22,7 @@ The taus and phases of all five nodes and the output weights were read at the fo
 | ff_cold | 0.813 | 0.891 | 0.891 |
 
 The margin is 0.05 dB at ss_cold. At ss_hot and 1.9 V the best-code search gives no value: code 14 shows no -3 dB crossing between 0.85 and 1.15 of the target, while code 15 crosses at 10.97 MHz, which points to a second operating point at code 14; not investigated further. The spread of node 1's loss is the cause left to fix.
+
+## Since then
+
+The fitted capacitor multipliers are gone: since commit 3ec346e the capacitors beside nodes 1, 3, 4 and 5 are calibrated to node 2 at tt and code 7 alone. The two weights are not: the attenuator (0.01693) and the alpha3 OTA (0.10992 of a slice) still carry the values chosen with the fitted alpha1 and alpha3 multipliers. Node 1's drift is not fixed, and the ripple at the crossings of the ranges is listed in the pending list (ranges configuration).
