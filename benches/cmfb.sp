@@ -27,7 +27,8 @@ xclampbias vnf vref tn0 vdd 0 clampbias
 
 * node 2: its OTA, negr unit, C2 array, the inputs of the next two OTAs
 xcm2 a2 b2 vref lcx2 vdd 0 tn0 vcp cmfb notas=1
-vbreak2 lcy2 lcx2 dc 0 ac 1
+vbreak2 lcy2 lcx2 dc 0 ac 0
+iinj2 0 lcx2 dc 0 ac 0
 xota2 a2 b2 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy2 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xneg2 a2 b2 vng 0 negr
 xclamp2 a2 b2 vnf vdd 0 clamp
@@ -43,7 +44,8 @@ vlch lch 0 0.7
 
 * node 1: six OTA outputs (the self feedback diode-connected), six negr units, attenuator
 xcm1 a1 b1 vref lcx1 vdd 0 tn0 vcp cmfb notas=6
-vbreak1 lcy1 lcx1 dc 0 ac 1
+vbreak1 lcy1 lcx1 dc 0 ac 0
+iinj1 0 lcx1 dc 0 ac 0
 xin1 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xfb1 a1 b1 b1 a1 vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged scale=0.9848
 xfb2 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
@@ -69,7 +71,8 @@ vh1n h1n 0 1.0
 
 * output: load OTA diode-connected, the three weighted OTAs, 1 pF a side
 xcmo ao bo vref lcxo vdd 0 tn0 vcp cmfb notas=3.11
-vbreako lcyo lcxo dc 0 ac 1
+vbreako lcyo lcxo dc 0 ac 0
+iinjo 0 lcxo dc 0 ac 0
 xloado ao bo bo ao vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xa1o ao bo cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xa3o ao bo cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcyo vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_a3
@@ -86,23 +89,24 @@ istepop ao 0 dc 0 pulse(0 2u 1u 2n 2n 1 2)
 istepon bo 0 dc 0 pulse(0 2u 1u 2n 2n 1 2)
 
 .control
-ac dec 40 1e3 1e9
-set least = 180
+* Loop gain at each break from two runs: a series voltage injected (tv), then a
+* current injected into the cmfb side (ti). The share master's impedance is close
+* to that of the share gates it drives, so neither run alone reads the loop gain;
+* python3 -m panflf.measure loop combines them. One break at a time, since the
+* loops share the bias lines.
 foreach node 1 2 o
-  let loop = -v(lcx$node)/v(lcy$node)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac unity_$node when loop_db=0 fall=1
-  meas ac dc_gain_db_$node find loop_db at=1e3
-  let at_unity = unity_$node
-  meas ac phase_$node find loop_deg at=$&at_unity
-  let margin = 180 + phase_$node
-  echo "pm_deg_$node = $&margin"
-  if margin < $least
-    set least = "$&margin"
-  end
+  alter vbreak$node acmag=1
+  ac dec 40 1e3 1e9
+  let tv = -v(lcx$node)/v(lcy$node)
+  set voltage_run = $curplot
+  alter vbreak$node acmag=0
+  alter iinj$node acmag=1
+  ac dec 40 1e3 1e9
+  let ti = (1 + i(vbreak$node))/(-i(vbreak$node))
+  let tv = {$voltage_run}.tv
+  wrdata cmfb_loop_{$node}.txt tv ti
+  alter iinj$node acmag=0
 end
-echo "pm_deg = $least"
 
 * step response: time from the step until each level stays within 10% of its
 * move from before the step; the loops close through the 0 V break sources

@@ -145,6 +145,50 @@ def startup_time(time, bias, reference, levels, tone_in, tone_out, after, bias_b
     return max(settled)
 
 
+def loop_gain(tv, ti):
+    """Loop gain from a voltage and a current injection at the same break (Middlebrook's general result).
+
+    tv is -v(driver side)/v(load side) with a voltage injected in series at the break;
+    ti is -i(out of the driver)/i(into the load) with a current injected into the break.
+    Either alone reads the loop gain only where one side's impedance dwarfs the other's.
+    """
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    return (tv * ti - 1.0) / (tv + ti + 2.0)
+
+
+def phase_margin(frequency, loop):
+    """Least phase margin in degrees over the crossings of unity gain, and the frequency of that crossing.
+
+    The loop gain is that of a negative feedback loop, so its phase starts near 0 at the
+    lowest frequency, where its magnitude must exceed 1, and the margin is 180 deg plus
+    its unwrapped phase where the magnitude crosses 1.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop.shape:
+        raise ValueError("frequency and loop gain must be one-dimensional and of equal length")
+    if frequency.size < 2 or np.any(frequency <= 0.0) or np.any(np.diff(frequency) <= 0.0):
+        raise ValueError("frequency must hold two or more positive, strictly increasing points")
+    if not np.all(np.isfinite(loop)):
+        raise ValueError("the loop gain holds NaN or infinite values")
+    magnitude = np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 90.0:
+        raise ValueError(f"the loop gain's phase is {phase[0]:.1f} deg at the lowest frequency, not that of a negative feedback loop")
+    if magnitude[0] <= 0.0:
+        raise ValueError("the loop gain is not above 1 at the lowest frequency")
+    crossings = np.nonzero(np.diff(np.sign(magnitude)) != 0)[0]
+    if crossings.size == 0:
+        raise ValueError("the loop gain does not fall through 1 over the frequency range")
+    margins = []
+    for index in crossings:
+        share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+        log_f = math.log10(frequency[index]) + share * (math.log10(frequency[index + 1]) - math.log10(frequency[index]))
+        margins.append((180.0 + phase[index] + share * (phase[index + 1] - phase[index]), 10.0**log_f))
+    return min(margins)
+
+
 def read_columns(path, width_ok, expected):
     """Rows of numbers from a text file, each of one width that width_ok accepts."""
     path = Path(path)
@@ -179,6 +223,16 @@ def read_wrdata(path):
     return table[:, 0], table[:, 1::2]
 
 
+def read_complex(path):
+    """Scale and complex value columns of an ngspice wrdata file of complex vectors.
+
+    Returns the first column and a two-dimensional complex array with one column
+    per written vector (each written as scale, real and imaginary columns).
+    """
+    table = read_columns(path, lambda width: width >= 3 and width % 3 == 0, "triples of columns")
+    return table[:, 0], table[:, 1::3] + 1j * table[:, 2::3]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m panflf.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -201,9 +255,26 @@ def main(arguments=None):
     startup.add_argument("--band", type=float, required=True, help="band of the bias lines around their final values (V)")
     startup.add_argument("--level-band", type=float, required=True, help="band of the common-mode levels around vref (V)")
     startup.add_argument("--tone", type=float, default=1e6, help="tone frequency (Hz)")
+    loop = commands.add_parser("loop", help="phase margins from voltage and current injections, one break a file")
+    loop.add_argument("files", type=Path, nargs="+", help="wrdata of two complex vectors, tv then ti")
+    loop.add_argument("--names", nargs="+", required=True, help="one name for each file's break")
     options = parser.parse_args(arguments)
 
     try:
+        if options.command == "loop":
+            if len(options.files) != len(options.names):
+                raise ValueError(f"{len(options.files)} files for {len(options.names)} names")
+            least = None
+            for path, name in zip(options.files, options.names):
+                frequency, values = read_complex(path)
+                if values.shape[1] != 2:
+                    raise ValueError(f"{path}: expected two vectors, tv and ti, found {values.shape[1]}")
+                margin, unity = phase_margin(frequency, loop_gain(values[:, 0], values[:, 1]))
+                print(f"pm_deg_{name} = {margin:.2f}")
+                print(f"unity_mhz_{name} = {1e-6 * unity:.2f}")
+                least = margin if least is None else min(least, margin)
+            print(f"pm_deg = {least:.2f}")
+            return 0
         time, values = read_wrdata(options.file)
         if options.command == "thd":
             signal = values[:, 0]

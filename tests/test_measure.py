@@ -1,3 +1,5 @@
+import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -225,3 +227,99 @@ def test_startup_command_reads_its_columns(tmp_path):
     assert measure.main(["startup", str(path), "--bias", "1", "--after", "1e-6", "--band", "0.005", "--level-band", "0.05"]) == 0
     assert measure.main(["startup", str(path), "--bias", "6", "--after", "1e-6", "--band", "0.005", "--level-band", "0.05"]) == 1
     assert measure.main(["startup", str(tmp_path / "absent.txt"), "--bias", "1", "--after", "1e-6", "--band", "0.005", "--level-band", "0.05"]) == 1
+
+
+# Loop gain from two injections, and phase margin
+
+LOOP_F = np.logspace(3, 9, 961)
+
+
+def delayed_pole(gain, pole, delay, frequency=LOOP_F):
+    """A one-pole loop with a pure delay, whose margin is known in closed form."""
+    return gain / (1 + 1j * frequency / pole) * np.exp(-2j * np.pi * frequency * delay)
+
+
+def delayed_pole_margin(gain, pole, delay):
+    unity = pole * math.sqrt(gain**2 - 1)
+    return 180 - math.degrees(math.atan(unity / pole)) - 360 * unity * delay, unity
+
+
+def test_phase_margin_of_a_delayed_pole():
+    margin, unity = measure.phase_margin(LOOP_F, delayed_pole(100, 1e5, 5e-9))
+    expected, expected_unity = delayed_pole_margin(100, 1e5, 5e-9)
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert unity == pytest.approx(expected_unity, rel=0.01)
+
+
+def test_phase_margin_refuses_a_swapped_sign():
+    with pytest.raises(ValueError):
+        measure.phase_margin(LOOP_F, -delayed_pole(100, 1e5, 5e-9))
+
+
+def test_phase_margin_refuses_a_loop_without_a_crossing():
+    with pytest.raises(ValueError):
+        measure.phase_margin(LOOP_F, delayed_pole(0.5, 1e5, 0))
+    with pytest.raises(ValueError):
+        measure.phase_margin(LOOP_F, delayed_pole(1e6, 1e4, 0))
+    with pytest.raises(ValueError):
+        measure.phase_margin(LOOP_F, np.full(LOOP_F.size, np.nan))
+
+
+def test_loop_gain_of_a_driver_loaded_by_its_load():
+    """A transconductance loop whose driver impedance is close to its load's.
+
+    The driver's Norton current is -G v(load); its output impedance zs and the load zl
+    both hang on the break, so the loop gain is G (zs || zl). The voltage injection
+    alone reads G zs + zs/zl.
+    """
+    s = 2j * np.pi * LOOP_F
+    transconductance = 0.02 / (1 + s / (2 * np.pi * 0.5e6))
+    zs = 5e3 / (1 + s * 5e3 * 0.1e-12)
+    zl = 1 / (s * 0.5e-12)
+    tv = transconductance * zs + zs / zl
+    ti = transconductance * zl + zl / zs
+    loop = transconductance * zs * zl / (zs + zl)
+    assert np.allclose(measure.loop_gain(tv, ti), loop, rtol=1e-9)
+    margin, _ = measure.phase_margin(LOOP_F, measure.loop_gain(tv, ti))
+    voltage_only, _ = measure.phase_margin(LOOP_F, tv)
+    assert margin == pytest.approx(measure.phase_margin(LOOP_F, loop)[0], abs=1e-6)
+    assert voltage_only - margin > 10
+
+
+def write_loop(path, tv, ti):
+    np.savetxt(path, np.column_stack([LOOP_F, tv.real, tv.imag, LOOP_F, ti.real, ti.imag]))
+    return str(path)
+
+
+def test_loop_command_prints_the_least_margin(tmp_path, capsys):
+    """Two breaks read alone (ti so large that tv stands), in both orders."""
+    huge = np.full(LOOP_F.size, 1e12 + 0j)
+    wide = write_loop(tmp_path / "wide.txt", delayed_pole(100, 1e5, 2e-9), huge)
+    narrow = write_loop(tmp_path / "narrow.txt", delayed_pole(100, 1e5, 6e-9), huge)
+    expected = delayed_pole_margin(100, 1e5, 6e-9)[0]
+    for files, names in (([wide, narrow], ["a", "b"]), ([narrow, wide], ["b", "a"])):
+        assert measure.main(["loop", *files, "--names", *names]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["pm_deg"]) == pytest.approx(expected, abs=0.2)
+        assert float(printed["pm_deg_b"]) == pytest.approx(expected, abs=0.2)
+        assert float(printed["pm_deg_a"]) > float(printed["pm_deg_b"]) + 10
+
+
+def test_loop_command_refuses_bad_input(tmp_path):
+    good = write_loop(tmp_path / "good.txt", delayed_pole(100, 1e5, 2e-9), delayed_pole(100, 1e5, 2e-9))
+    assert measure.main(["loop", good, "--names", "a"]) == 0
+    assert measure.main(["loop", good, "--names", "a", "b"]) == 1
+    assert measure.main(["loop", str(tmp_path / "absent.txt"), "--names", "a"]) == 1
+    assert measure.main(["loop", str(CASES / "wrdata_garbled.txt"), "--names", "a"]) == 1
+    assert measure.main(["loop", str(CASES / "wrdata_two_vectors.txt"), "--names", "a"]) == 1
+
+
+def test_two_injection_stanza_reads_a_known_loop(tmp_path, capsys):
+    """The injections and ratios that benches/cmfb.sp writes, on a loop of known margin."""
+    deck = tmp_path / "loop.sp"
+    deck.write_text((CASES / "loop_two_injections.sp").read_text())
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    assert measure.main(["loop", str(tmp_path / "loop_x.txt"), "--names", "x"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_deg"]) == pytest.approx(53.74, abs=0.3)
+    assert float(printed["unity_mhz_x"]) == pytest.approx(39.9, abs=0.5)
