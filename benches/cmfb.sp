@@ -43,7 +43,7 @@ vh2n h2n 0 1.0
 vlch lch 0 0.7
 
 * node 1: six OTA outputs (the self feedback diode-connected), six negr units, attenuator
-xcm1 a1 b1 vref lcx1 vdd 0 tn0 vcp cmfb notas=6
+xcm1 a1 b1 vref lcx1 vdd 0 tn0 vcp cmfb_n1
 vbreak1 lcy1 lcx1 dc 0 ac 0
 iinj1 0 lcx1 dc 0 ac 0
 xin1 a1 b1 cm cm vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lcy1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged

@@ -39,7 +39,7 @@ xfb2 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp
 xfb3 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xfb4 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
 xfb5 a1 b1 i1p i1n vdd 0 tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
-xcm1 a1 b1 vref lc1 vdd 0 tn0 vcp cmfb notas=6
+xcm1 a1 b1 vref lc1 vdd 0 tn0 vcp cmfb_n1
 xclamp1 a1 b1 vnf vdd 0 clamp
 xatten a1 b1 att1 att2 0 atten
 vm1p a1 u1p 0

@@ -60,8 +60,8 @@ says so and the item stands in ``signoff/pending``.
      - Followers drive bypassed sense resistors, the loop steers a separate
        share of the load current (4.8 slices of the base group), and the fixed
        loads come from a replica line.
-     - ``cmfb`` loop-break AC on nodes 1, 2 and the output at every corner. The
-       common-mode step transient is not written yet.
+     - ``cmfb`` at every corner: loop gain of nodes 1, 2 and the output from a
+       voltage and a current injection at each break, and a common-mode step.
    * - 6
      - Series test-mode switches at integrator 4 cannot conduct at ss_cold and
        1.7 V; at 100 um they lag 27 mrad.
@@ -255,3 +255,9 @@ pass on the revised plan by hand. Its cases, with what the second cut does:
      - breaks ripple at hot crossings
      - vcn takes a threshold step instead of an I R drop; node 1's drift stays listed.
      - ``slice``; signoff/ranges.toml.
+   * - 31
+     - Node 1's common-mode loop kept 37 to 45 deg; a voltage injection alone
+       read it 23 deg high.
+     - breaks cmfb stability
+     - Half of node 1's mirror output passes a 2.7 MHz low-pass.
+     - ``cmfb``, both injections, one break at a time.

@@ -6,12 +6,17 @@
 
 .subckt integ outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc tcm vnf notas=1
 xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota
-xbody outp outn vdd vss vref vng lc tcm vcp vnf integ_body notas={notas}
+* the cmfb takes the unswitched tail line, so it keeps running when test mode
+* turns node 4's OTA off
+xcmfb outp outn vref lc vdd vss tcm vcp cmfb notas={notas}
+xbody outp outn vdd vss vng vnf integ_body
 .ends integ
 
 * The drawn variants for the nodes whose cmfb serves more than one OTA
 .subckt integ_n1 outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc tcm vnf
-xcell outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc tcm vnf integ notas=6
+xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota
+xcmfb outp outn vref lc vdd vss tcm vcp cmfb_n1 notas=6
+xbody outp outn vdd vss vng vnf integ_body
 .ends integ_n1
 
 .subckt integ_n4 outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc share tcm vnf
@@ -19,15 +24,13 @@ xcell outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp
 * can hold it off in test mode while the cmfb's line drives the test OTA's share.
 * With its tails off, a share left on lc would only push current into the node.
 xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 share vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota
-xbody outp outn vdd vss vref vng lc tcm vcp vnf integ_body notas=2
+xcmfb outp outn vref lc vdd vss tcm vcp cmfb notas=2
+xbody outp outn vdd vss vng vnf integ_body
 .ends integ_n4
 
-* Everything of the cell but its OTA
-.subckt integ_body outp outn vdd vss vref vng lc tcm vcp vnf notas=1
+* Everything of the cell but its OTA and cmfb
+.subckt integ_body outp outn vdd vss vng vnf
 xnegr outp outn vng vss negr
-* the cmfb takes the unswitched tail line, so it keeps running when test mode
-* turns node 4's OTA off
-xcmfb outp outn vref lc vdd vss tcm vcp cmfb notas={notas}
 
 * soft clamp: after an overload near cutoff the OTAs compress enough to pull
 * the poles onto the imaginary axis, so each output is held near vref -/+ V_K,
@@ -63,10 +66,18 @@ xcgroundn outn vss sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
 * corners. Put back, the filter takes the drawn cells above.
 .subckt integ_merged outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc tcm vnf notas=1
 xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
-xbody outp outn vdd vss vref vng lc tcm vcp vnf integ_body notas={notas}
+xcmfb outp outn vref lc vdd vss tcm vcp cmfb notas={notas}
+xbody outp outn vdd vss vng vnf integ_body
 .ends integ_merged
+
+.subckt integ_n1_merged outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc tcm vnf
+xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
+xcmfb outp outn vref lc vdd vss tcm vcp cmfb_n1 notas=6
+xbody outp outn vdd vss vng vnf integ_body
+.ends integ_n1_merged
 
 .subckt integ_n4_merged outp outn inp inn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc share tcm vnf
 xota outp outn inp inn vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 share vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged
-xbody outp outn vdd vss vref vng lc tcm vcp vnf integ_body notas=2
+xcmfb outp outn vref lc vdd vss tcm vcp cmfb notas=2
+xbody outp outn vdd vss vng vnf integ_body
 .ends integ_n4_merged

@@ -20,7 +20,7 @@ xtrimsel vdd vss trim0 trim1 trim2 trim3 sel1 sel2 sel4 sel8 trimsel
 xcasswitch vdd vss trim0 trim1 trim2 trim3 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 casswitch
 
 * node 1: input OTA, leader feedback from all five nodes
-xint1 n1p n1n vinp vinn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc1 tn0 vnf integ_merged notas=6
+xint1 n1p n1n vinp vinn vdd vss vref tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 vng lc1 tn0 vnf integ_n1_merged
 * the self feedback is 1.6% short of G, because the node already loses that much
 * through its six OTA outputs and the attenuator
 xfb1 n1p n1n n1n n1p vdd vss tn0 tn1 tn2 tn4 tn8 lp0 lp1 lp2 lp4 lp8 lc1 vcp vcn vcp1 vcp2 vcp4 vcp8 vcn1 vcn2 vcn4 vcn8 ota_merged scale=0.9908

@@ -769,8 +769,12 @@ def paired(count, drain_a, drain_b, source, gate_a, gate_b):
     return columns, gates
 
 
-def support_rows(notas):
-    """Rows of (name, well, parts, centre part) for the parts beside the OTA."""
+def support_rows(notas, slow=False):
+    """Rows of (name, well, parts, centre part) for the parts beside the OTA.
+
+    slow draws node 1's cmfb (cmfb_n1): half of the mirror's output fingers take
+    their gates from hg, the far end of a sense-length resistor from esense.
+    """
     rows = []
 
     # cmfb sinks, error mirror and reference diode, negr tail, shift return sink
@@ -781,7 +785,11 @@ def support_rows(notas):
     # The error tail's bias sink has fingers of 8 um, twice the follower sinks',
     # so it also takes a strip of its own beside theirs.
     mirror_columns, mirror_gates = paired(notas, ("esense", "up"), ("lc", "up"), ("vss", "down"),
-                                          "esense", "esense")
+                                          "esense", "lc")
+    # each lc drain serves two fingers; in cmfb_n1 the second of them is the slow half
+    outputs = [index for index, gate in enumerate(mirror_gates) if gate == "lc"]
+    for number, index in enumerate(outputs):
+        mirror_gates[index] = "hg" if slow and number % 2 else "esense"
     rows.append(("support_n", "p", [
         fet_part(2, 1, alternating(notas, ("vss", "down"), ("eref", "up")), ["eref"] * notas, "nfet"),
         fet_part(2, 1, mirror_columns, mirror_gates, "nfet"),
@@ -836,6 +844,9 @@ def support_rows(notas):
         (0.35, resistor_part(0.35, CLAMP["shift"], "hp", "outp")),
         (0.35, resistor_part(0.35, 50, "fp", "sense")),
         (0.35, resistor_part(0.35, 50, "fn", "sense")),
+    ] + ([
+        (0.35, resistor_part(0.35, 50, "esense", "hg")),
+    ] if slow else []) + [
         (0.35, resistor_part(0.35, CLAMP["shift"], "hn", "outn")),
     ], None))
     return rows
@@ -907,14 +918,23 @@ def bypass_caps(floor):
     floor.place(band, upper=True)
 
 
-def draw(path, name="integ", notas=1):
+def slow_caps(floor):
+    """cmfb_n1's low-pass capacitor, six C2 units on one top strap."""
+    band = Band("slow_caps")
+    found, _ = mim_row(band.canvas, 0, SLOT, SLOT_GAP, [(FLOAT_UNIT, "hg", "vss")] * 6, top="hg")
+    band.add(found)
+    dy = floor.place(band, upper=True)
+    floor.straps.append(("hg", dy + SLOT / 2, floor.x))
+
+
+def draw(path, name="integ", notas=1, slow=False):
     canvas = Canvas(name)
     base = Floor(canvas)
     split = name in SPLIT_SHARE
     width = ota(base, "share" if split else "lc")
     axis = width / 2
 
-    rows = support_rows(notas)
+    rows = support_rows(notas, slow)
     support_width = max(row_width(parts, row_gap(name)) for name, _, parts, _ in rows) + 2.0
     middle = Floor(canvas, x=0.0, y=base.y)
     support(middle, axis, rows)
@@ -922,6 +942,8 @@ def draw(path, name="integ", notas=1):
     array = Floor(canvas, x=axis + support_width / 2 + 6.0, y=base.y)
     c2_array(array)
     bypass_caps(array)
+    if slow:
+        slow_caps(array)
 
     # outputs' and inputs' columns between quiet ones, tcm and vref at the ends, and
     # the clamp gates' columns apart, over the clamp
@@ -940,10 +962,13 @@ def draw(path, name="integ", notas=1):
 # the cells of ip/integ.sp, by the notas of their cmfb
 VARIANTS = {"integ": 1, "integ_n1": 6, "integ_n4": 2}
 
+# cells whose cmfb has a slow half in its mirror (cmfb_n1)
+SLOW = {"integ_n1"}
+
 # cells whose OTA share has its own port beside lc, for the test network to switch
 SPLIT_SHARE = {"integ_n4"}
 
 if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else "build"
     for cell, count in VARIANTS.items():
-        draw("%s/%s.gds" % (folder, cell), cell, count)
+        draw("%s/%s.gds" % (folder, cell), cell, count, cell in SLOW)

@@ -30,7 +30,7 @@ Levels from `signoff sim signoff/panflf.toml startup --corner tt,ss_hot,ss_cold,
 | ss_cold | -7.6 | -7.4 | -7.4 | -8.2 | -7.6 | -1.7 | 2.98 |
 | ff_cold | +1.4 | -0.3 | -0.1 | +0.6 | -0.5 | +7.0 | 1.98 |
 
-At ss_cold and its best code (12) the nodes sit at -8.9 to -9.8 mV and the output at -5.4 mV. The cmfb bench gives a least phase margin of 63.6 deg (node 1, ff_cold) against 81.3 deg before, and the common-mode step settles in 116 ns at worst against 652 ns.
+At ss_cold and its best code (12) the nodes sit at -8.9 to -9.8 mV and the output at -5.4 mV. The common-mode step settles in 116 ns at worst against 652 ns. The phase margins that the cmfb bench gave at the time came from a voltage injection alone and read node 1 about 23 deg high; cmfb-node1-crossover.md has the margins from both injections.
 
 ## Ripple
 
