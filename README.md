@@ -32,12 +32,14 @@ side's source cancel the pair's gate-capacitance lag at every corner.
 
 ## Results
 
-The figures are from `make test` on a clean clone of commit dec38bd, which runs
+The figures are from `make test` on a clean clone of commit dec38bd, except where a
+row names a later `signoff sim` run. `make test` runs
 `signoff run` on signoff/integ.toml, signoff/panflf.toml and signoff/ranges.toml,
-with every integrator cell simulated as its merged schematic twin (integ_merged in
-ip/integ.sp). The drawn cells pass DRC and LVS and are extracted by
+with every integrator cell simulated as its merged schematic twin (integ_merged,
+integ_n1_merged and integ_n4_merged in ip/integ.sp). The drawn cells pass DRC and LVS and are extracted by
 `signoff run signoff/integ.toml` (SIGNOFF PASS in the same run), but the filter rows
-do not run on them yet, so no figure here is from an extracted layout. Rows that
+do not run on them, so every figure here is from the schematic; the ripple row names
+the run that put the drawn cells back. Rows that
 miss, or are not built, are listed in `signoff/pending`. The worst value is over tt,
 ss_hot, ss_cold and ff_cold unless the row names fewer, each filter row at its
 corner's best trim code.
@@ -54,7 +56,7 @@ corner's best trim code.
 | 1 MHz gain from power-up | -1 to 1 dB | -0.24 dB | tt | schematic | met |
 | 30 MHz rejection from power-up | at least 40 dB | 51.7 dB | ss_cold | schematic | met |
 | Negative to output conductance | at most 0.95 | 0.666 | ff_cold | schematic | met |
-| Common-mode loop phase margin | at least 45 deg | 65.1 deg | ff_cold | schematic | met as the cmfb bench reads it, with one injection point |
+| Common-mode loop phase margin | at least 45 deg | 57.7 deg | ff_cold | schematic | met, from a voltage and a current injection at each break: the output's loop; node 1 keeps 60.4 deg (`signoff sim signoff/panflf.toml cmfb`, commit 58a6338) |
 | Bias loop phase margin | at least 45 deg | 72.9 deg | ss_cold | schematic | met |
 | Start-up after a 1 us ramp | at most 10 us | 3.62 us | ss_hot | schematic | met |
 | Test-mode count against cutoff (stretch) | at most 2% | 0.86% | ss_cold | schematic | met |
@@ -67,15 +69,15 @@ The project's own rows, from the same run:
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
 | Recovery 1 us after a burst of twice full scale | at most 5 mV | 0.16 mV | ss_hot | met |
-| Ripple with the supply at 1.7 and 1.9 V | at most 1.0 dB | 1.19 dB | ss_cold, 1.9 V | missed, pending; 0.56 to 0.99 dB elsewhere |
+| Ripple with the supply at 1.7 and 1.9 V | at most 1.0 dB | 1.18 dB | ss_cold, 1.9 V | missed, pending; 0.56 to 0.99 dB elsewhere (`signoff sim signoff/panflf.toml ac`, commit 58a6338) |
 | Ripple over 8 mismatch samples | at most 1.0 dB | 0.90 dB | tt, sample 4 | met; the spread (stretch, 0.1 dB) reads 0.14 dB |
 | THD with the input common mode at 0.95 and 1.05 V | at most -36 dB | -36.7 dB | ss_cold, 1.05 V | met |
 | Trim room at code 15 (slow corners) and code 0 (ff_cold) | at least 3% | 4.5% | ss_hot | met |
 | Negr ratio over 16 mismatch samples | at most 0.95 | 0.704 | ff_cold, sample 9 | met |
 | Residual after a kick on every node | at most 1 mV | 11.6 uV | ss_cold | met |
-| Common-mode step settling | at most 1000 ns | 131.5 ns | ss_hot | met |
+| Common-mode step settling | at most 1000 ns | 95.5 ns | ss_hot | met (`signoff sim signoff/panflf.toml cmfb`, commit 58a6338) |
 | Least tail, cascode or load margin, codes 0, 7, 15 | at least 50 mV | 61.1 mV | ss_hot, 0.95 V | met |
-| Ripple at five crossings of the ranges (signoff/ranges.toml) | at most 1.0 dB | 1.34 dB | ff, 85 C, 1.7 V | missed, pending: 0.75 dB at tt, 85 C, 1.7 V, 1.19 dB at ss, -20 C, 1.9 V, no value at tt and ff, 85 C, 1.9 V (an unstable operating point of the bias loop, doc/notes/bias-second-state.md) |
+| Ripple at five crossings of the ranges (signoff/ranges.toml) | at most 1.0 dB | 1.35 dB | ff, 85 C, 1.7 V | missed, pending: 0.75 dB at tt, 85 C, 1.7 V, 1.18 dB at ss, -20 C, 1.9 V (`signoff sim signoff/ranges.toml ac` at these three, commit 58a6338); no value at tt and ff, 85 C, 1.9 V in the run of dec38bd (an unstable operating point of the bias loop, doc/notes/bias-second-state.md) |
 
 ![Response at typical](doc/response.png)
 
@@ -84,7 +86,8 @@ The project's own rows, from the same run:
 ![Integrator cell](doc/integ_layout.png)
 
 The cell is drawn by `layout/integ.py` (gdstk) in three variants, integ, integ_n1
-(node 1, whose cmfb serves six OTAs) and integ_n4 (node 4), each about 220 by 280 um.
+(node 1, whose cmfb serves six OTAs and passes half of its mirror output through a
+low-pass) and integ_n4 (node 4), each about 220 by 280 um.
 The OTA's 31 slices sit in one row with the 16, 8 and 4 slice groups in mirrored
 common centroid, the negr and the cmfb are mirrored about the cell's axis, and the
 C2 array is a common-centroid core of 9.53 um cap_mim_m3_1 units with trim and
@@ -119,7 +122,8 @@ The main job, the whole filter at typical with its response plot (`doc/response.
     bash .ci/setup && make response
 
 The tests, as CI runs them (the Python tests, the drawn cells' GDS, then
-`signoff run` on signoff/integ.toml and signoff/panflf.toml, each whole):
+`signoff run` on signoff/integ.toml, signoff/panflf.toml and signoff/ranges.toml,
+each whole):
 
     bash .ci/setup && make test
 
@@ -139,7 +143,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Folder | Content |
 |---|---|
-| `ip/` | one SPICE subcircuit a block: `ota` (slices in `ota_group`), `ota_a3`, `atten`, `negr`, `cmfb`, `clamp`, `clampbias`, `casbias`, `loadbias`, `bias`, `testsw`, and the assemblies `integ` (with `integ_n1`, `integ_n4`) and `panflf` |
+| `ip/` | one SPICE subcircuit a block: `ota` (slices in `ota_group`), `ota_a3`, `atten`, `negr`, `cmfb` (with node 1's `cmfb_n1`), `clamp`, `clampbias`, `casbias`, `loadbias`, `bias`, `testsw`, and the assemblies `integ` (with `integ_n1`, `integ_n4`) and `panflf` |
 | `benches/` | ngspice decks, one a bench of the sign-off configuration |
 | `panflf/` | Python: prototype synthesis, gm/ID tables, measurements, integrator extraction, plots |
 | `layout/` | the gdstk script that draws the integrator cells, and its picture step |
