@@ -46,7 +46,7 @@ corner's best trim code.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| Passband ripple up to cutoff | at most 1.0 dB | 0.947 dB | ss_cold | schematic | met at the locked corners on the schematic; the row asks for extracted cells, and at the crossings of the ranges it is missed (below) |
+| Passband ripple up to cutoff | at most 1.0 dB | 0.946 dB | ss_cold | schematic | met at the locked corners on the schematic cells (`signoff sim signoff/panflf.toml ac`, commit 58a6338), but the row asks for extracted integrator cells, and with the drawn cells put back it fails: 10.24 dB at tt, the gain peaking below the cutoff (signoff/pending, integ-putback); at the crossings of the ranges it is missed too (below) |
 | Stopband attenuation, 1.7 to 20 times cutoff | at least 40 dB | 45.8 dB | ff_cold | schematic | met |
 | Cutoff with the best trim code | 9.6 to 10.4 MHz | 9.86 to 10.20 MHz | ff_cold | schematic | met |
 | Output noise, 10 kHz to 10 MHz | at most 200 uV | 144.0 uV | ss_hot | schematic | met, short of the 180 uV aim |
