@@ -75,4 +75,4 @@ The other benches at bdaa241 (before) and at this change (after), each with `--s
 | cmfb, tt | pm_deg, step_settle_ns | 70.4, 82.5 | 68.6, 89.5 |
 | ac, tt | ripple_db, fc_mhz | 0.670, 9.835 | 0.616, 9.839 |
 
-The cmfb and ac figures were printed at d2ac7de, before the negr units went from L 9.2 to L 9.6. The node capacitors were not recalibrated.
+The cmfb and ac figures were printed at d2ac7de, before the negr units went from L 9.2 to L 9.6. The node capacitors were not recalibrated. The cmfb bench then opened each loop with a voltage injection alone, which read node 1's margin about 23 deg high (cmfb-node1-crossover.md).
