@@ -32,8 +32,8 @@ side's source cancel the pair's gate-capacitance lag at every corner.
 
 ## Results
 
-The figures are from `make test` on a clean clone of commit dec38bd, except where a
-row names a later `signoff sim` run. `make test` runs
+The figures are from `make test` on a clean clone of commit 4a3d1b1 (`.ci/run`,
+exit 0 in 38 minutes), which runs
 `signoff run` on signoff/integ.toml, signoff/panflf.toml and signoff/ranges.toml,
 with every integrator cell simulated as its merged schematic twin (integ_merged,
 integ_n1_merged and integ_n4_merged in ip/integ.sp). The drawn cells pass DRC and LVS and are extracted by
@@ -46,20 +46,20 @@ corner's best trim code.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
-| Passband ripple up to cutoff | at most 1.0 dB | 0.946 dB | ss_cold | schematic | met at the locked corners on the schematic cells (`signoff sim signoff/panflf.toml ac`, commit 58a6338), but the row asks for extracted integrator cells, and with the drawn cells put back it fails: 10.24 dB at tt, the gain peaking below the cutoff (signoff/pending, integ-putback); at the crossings of the ranges it is missed too (below) |
+| Passband ripple up to cutoff | at most 1.0 dB | 0.946 dB | ss_cold | schematic | met at the locked corners on the schematic cells, but the row asks for extracted integrator cells, and with the drawn cells put back it fails: 10.24 dB at tt, the gain peaking below the cutoff (`signoff sim` of a scratch copy of commit 58a6338, signoff/pending, integ-putback); at the crossings of the ranges it is missed too (below) |
 | Stopband attenuation, 1.7 to 20 times cutoff | at least 40 dB | 45.8 dB | ff_cold | schematic | met |
 | Cutoff with the best trim code | 9.6 to 10.4 MHz | 9.86 to 10.20 MHz | ff_cold | schematic | met |
-| Output noise, 10 kHz to 10 MHz | at most 200 uV | 144.0 uV | ss_hot | schematic | met, short of the 180 uV aim |
+| Output noise, 10 kHz to 10 MHz | at most 200 uV | 143.9 uV | ss_hot | schematic | met, short of the 180 uV aim |
 | THD, 400 mVpp at 2 MHz | at most -36 dB | -36.9 dB | ss_cold | schematic | met |
-| Supply rejection at 1 MHz, mismatch samples | at least 40 dB | 63.5 dB | tt | schematic | met |
+| Supply rejection at 1 MHz, mismatch samples | at least 40 dB | 64.3 dB | tt, sample 12 | schematic | met |
 | Power at code 7 | at most 8 mW | 7.58 mW | tt | schematic | met, 0.08 mW over the plan's 7.5 mW |
 | 1 MHz gain from power-up | -1 to 1 dB | -0.24 dB | tt | schematic | met |
 | 30 MHz rejection from power-up | at least 40 dB | 51.7 dB | ss_cold | schematic | met |
 | Negative to output conductance | at most 0.95 | 0.666 | ff_cold | schematic | met |
-| Common-mode loop phase margin | at least 45 deg | 57.7 deg | ff_cold | schematic | met, from a voltage and a current injection at each break: the output's loop; node 1 keeps 60.4 deg (`signoff sim signoff/panflf.toml cmfb`, commit 58a6338) |
+| Common-mode loop phase margin | at least 45 deg | 57.7 deg | ff_cold | schematic | met, from a voltage and a current injection at each break: the output's loop; node 1 keeps 60.4 deg |
 | Bias loop phase margin | at least 45 deg | 72.9 deg | ss_cold | schematic | met |
-| Start-up after a 1 us ramp | at most 10 us | 3.62 us | ss_hot | schematic | met |
-| Test-mode count against cutoff (stretch) | at most 2% | 0.86% | ss_cold | schematic | met |
+| Start-up after a 1 us ramp | at most 10 us | 3.63 us | ss_hot | schematic | met |
+| Test-mode count against cutoff (stretch) | at most 2% | 0.85% | ss_cold | schematic | met |
 | Dynamic range (stretch, model) | at least 60 dB | | | | model not built |
 | Model cutoff against transistors | at most 3% | | | | model not built, pending |
 | Counter bench, reset, slack, routing | | | | | counter not built, pending |
@@ -68,16 +68,16 @@ The project's own rows, from the same run:
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| Recovery 1 us after a burst of twice full scale | at most 5 mV | 0.16 mV | ss_hot | met |
-| Ripple with the supply at 1.7 and 1.9 V | at most 1.0 dB | 1.18 dB | ss_cold, 1.9 V | missed, pending; 0.56 to 0.99 dB elsewhere (`signoff sim signoff/panflf.toml ac`, commit 58a6338) |
-| Ripple over 8 mismatch samples | at most 1.0 dB | 0.90 dB | tt, sample 4 | met; the spread (stretch, 0.1 dB) reads 0.14 dB |
+| Recovery 1 us after a burst of twice full scale | at most 5 mV | 0.17 mV | ss_hot | met |
+| Ripple with the supply at 1.7 and 1.9 V | at most 1.0 dB | 1.18 dB | ss_cold, 1.9 V | missed, pending; 0.56 to 0.99 dB elsewhere |
+| Ripple over 8 mismatch samples | at most 1.0 dB | 0.99 dB | tt, sample 1 | met, with 0.014 dB to spare; the spread (stretch, 0.1 dB) reads 0.16 dB. A draw with seed 7 reads 0.61 to 0.93 dB, spread 0.11 dB (`signoff sim signoff/panflf.toml ac --corner tt --samples 8 --seed 7`, commit a89f6c8) |
 | THD with the input common mode at 0.95 and 1.05 V | at most -36 dB | -36.7 dB | ss_cold, 1.05 V | met |
 | Trim room at code 15 (slow corners) and code 0 (ff_cold) | at least 3% | 4.5% | ss_hot | met |
-| Negr ratio over 16 mismatch samples | at most 0.95 | 0.704 | ff_cold, sample 9 | met |
+| Negr ratio over 16 mismatch samples | at most 0.95 | 0.710 | ff_cold, sample 14 | met |
 | Residual after a kick on every node | at most 1 mV | 11.6 uV | ss_cold | met |
-| Common-mode step settling | at most 1000 ns | 95.5 ns | ss_hot | met (`signoff sim signoff/panflf.toml cmfb`, commit 58a6338) |
+| Common-mode step settling | at most 1000 ns | 95.5 ns | ss_hot | met |
 | Least tail, cascode or load margin, codes 0, 7, 15 | at least 50 mV | 61.1 mV | ss_hot, 0.95 V | met |
-| Ripple at five crossings of the ranges (signoff/ranges.toml) | at most 1.0 dB | 1.35 dB | ff, 85 C, 1.7 V | missed, pending: 0.75 dB at tt, 85 C, 1.7 V, 1.18 dB at ss, -20 C, 1.9 V (`signoff sim signoff/ranges.toml ac` at these three, commit 58a6338); no value at tt and ff, 85 C, 1.9 V in the run of dec38bd (an unstable operating point of the bias loop, doc/notes/bias-second-state.md) |
+| Ripple at five crossings of the ranges (signoff/ranges.toml) | at most 1.0 dB | 1.35 dB | ff, 85 C, 1.7 V | missed, pending: 0.75 dB at tt, 85 C, 1.7 V, 1.18 dB at ss, -20 C, 1.9 V; no value at tt and ff, 85 C, 1.9 V (an unstable operating point of the bias loop, doc/notes/bias-second-state.md) |
 
 ![Response at typical](doc/response.png)
 
