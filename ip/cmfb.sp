@@ -2,9 +2,7 @@
 
 .subckt cmfb outp outn vref lc vdd vss tn0 vcp notas=1
 xsense outp outn vref mid fr vdd vss tn0 cmfb_sense
-* PMOS bias for the error tail, two tail units of current for each OTA
-xpbsink pbias tn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xerror mid fr pbias esense lc vdd vss vcp cmfb_error notas={notas}
+xerror mid fr esense lc vdd vss tn0 vcp cmfb_error notas={notas}
 * the error current into the share master
 xemiro lc esense vss vss sky130_fd_pr__nfet_01v8 w={2*notas} l=1 nf={max(floor(notas+0.5),1)} ad={0.58*notas} as={0.58*notas} pd={4*notas+0.58} ps={4*notas+0.58}
 .ends cmfb
@@ -18,9 +16,7 @@ xemiro lc esense vss vss sky130_fd_pr__nfet_01v8 w={2*notas} l=1 nf={max(floor(n
 * the node's level stay as in the other cmfbs.
 .subckt cmfb_n1 outp outn vref lc vdd vss tn0 vcp notas=6
 xsense outp outn vref mid fr vdd vss tn0 cmfb_sense
-* PMOS bias for the error tail, two tail units of current for each OTA
-xpbsink pbias tn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xerror mid fr pbias esense lc vdd vss vcp cmfb_error notas={notas}
+xerror mid fr esense lc vdd vss tn0 vcp cmfb_error notas={notas}
 * the mirror's output in two halves, in 2 um fingers as its diode
 xemiro lc esense vss vss sky130_fd_pr__nfet_01v8 w={notas} l=1 nf={max(floor(notas/2+0.5),1)} ad={0.29*notas} as={0.29*notas} pd={2*notas+0.58} ps={2*notas+0.58}
 xemirs lc hg vss vss sky130_fd_pr__nfet_01v8 w={notas} l=1 nf={max(floor(notas/2+0.5),1)} ad={0.29*notas} as={0.29*notas} pd={2*notas+0.58} ps={2*notas+0.58}
@@ -57,7 +53,7 @@ xsinkr fr tn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17
 .ends cmfb_sense
 
 * Error pair, its tail, the mirror's diode and the share master on lc
-.subckt cmfb_error mid fr pbias esense lc vdd vss vcp notas=1
+.subckt cmfb_error mid fr esense lc vdd vss tn0 vcp notas=1
 * Error pair at W/L 16, near weak inversion, for about three times the gm of a
 * W/L 2 pair at the same current and gate area. Both drains sit on matched
 * diodes: with the reference drain on vss its share ran 7% over the sense side's.
@@ -65,6 +61,9 @@ xsinkr fr tn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17
 xerrm esense mid esrc vdd sky130_fd_pr__pfet_01v8_lvt w={8*notas} l=0.5 nf={2*max(floor(notas+0.5),1)} ad={2.32*notas} as={2.32*notas} pd={16*notas+1.16} ps={16*notas+1.16}
 xerrr eref fr esrc vdd sky130_fd_pr__pfet_01v8_lvt w={8*notas} l=0.5 nf={2*max(floor(notas+0.5),1)} ad={2.32*notas} as={2.32*notas} pd={16*notas+1.16} ps={16*notas+1.16}
 xetail esrc pbias vdd vdd sky130_fd_pr__pfet_01v8 w={4*notas} l=1 nf={max(floor(notas+0.5),1)} ad={1.16*notas} as={1.16*notas} pd={8*notas+0.58} ps={8*notas+0.58}
+
+* PMOS bias for the error tail, two tail units of current for each OTA
+xpbsink pbias tn0 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xpbdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * the error current's diode, the reference side into its own diode
